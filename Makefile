@@ -1,0 +1,46 @@
+# scion-therm build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= typ
+
+.PHONY: all build core typ corners tempsweep test unit signoff clean
+
+all: build
+
+include mk/controller.mk
+
+build: core ctrl
+
+core: build/core/ptat_core_plain.spice
+
+build/core/ptat_core_plain.spice: circuits/ptat_core.spice tools/make_core_plain.py
+	$(PYTHON) tools/make_core_plain.py $< $@
+
+# One wake-sample-sleep cycle at typ, 27 C
+typ: build
+	$(SIGNOFF) sim signoff/therm.toml cycle --corner typ
+
+# Every corner at -40 and 150 C
+corners: build
+	for corner in typ slow fast; do \
+	  $(SIGNOFF) sim signoff/therm.toml cycle --corner $$corner --at temp=-40,150 || exit 1; \
+	done
+
+# VPTAT from -40 to 150 C, e.g. make tempsweep CORNER=slow
+tempsweep: build
+	$(SIGNOFF) sim signoff/therm.toml tempsweep --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+"""Figures of the cycle bench: wake-up, sample error, flag decisions and supply current."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools.measure import flags, ptat
+from tools.measure.wrdata import MeasureError, read_table
+
+EXPECTED_FLAGS = (1, 0)
+SLEEP_DELAY = 20e-6
+AVERAGE_WINDOW = 1e-6
+
+
+def _mean(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return float(np.trapz(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def _level_at(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the transient")
+    return float(np.interp(at, time, value))
+
+
+def conversions(time, pd, sample, supply, starts):
+    """Return (wake, sample_on, sample_off, sleep) times of each conversion."""
+    half = supply / 2
+    edges = []
+    for start in starts:
+        wake = ptat.crossing(time, pd, half, rising=False, after=start)
+        sample_on = ptat.crossing(time, sample, half, rising=True, after=wake)
+        sample_off = ptat.crossing(time, sample, half, rising=False, after=sample_on)
+        sleep = ptat.crossing(time, pd, half, rising=True, after=sample_off)
+        edges.append((wake, sample_on, sample_off, sleep))
+    return edges
+
+
+def figures(reference, sweep, tran, supply, temp_c, starts=(3e-6, 40e-6)):
+    vptat_dc = reference["vptat_dc"][0]
+    vout_dc = reference["vout_dc"][0]
+    ptat.check_alive(vptat_dc, temp_c)
+    slope, _ = ptat.fit_line(sweep["temp-sweep"], sweep["volts"])
+
+    time = np.asarray(tran["time"])
+    edges = conversions(time, np.asarray(tran["v(pd)"]), np.asarray(tran["v(sample)"]), supply, starts)
+    vout = np.asarray(tran["v(vout)"])
+    cap = np.asarray(tran["v(cap)"])
+    flag = np.asarray(tran["v(ot_flag)"])
+    idda = np.asarray(tran["idda"])
+
+    wake = max(ptat.settle_time(time, vout, vout_dc, 0.5 * slope, on, sample_on)
+               for on, sample_on, _, _ in edges)
+    sample_error = max(abs(_level_at(time, cap, sample_off) - vptat_dc) for _, _, sample_off, _ in edges) / slope
+    latched = [_level_at(time, flag, sleep + 0.5e-6) for _, _, _, sleep in edges]
+    flag_error = flags.count_wrong(latched, list(EXPECTED_FLAGS), [supply] * len(latched))
+
+    first_sample = edges[0][1]
+    active = _mean(time, idda, first_sample - 3e-6, first_sample - 0.5e-6)
+    sleep_at = edges[-1][3] + SLEEP_DELAY
+    if sleep_at + AVERAGE_WINDOW / 2 > time[-1]:
+        raise MeasureError(f"transient ends at {time[-1]:g} s, before 20 us of sleep")
+    sleep = _mean(time, idda, sleep_at - AVERAGE_WINDOW / 2, sleep_at + AVERAGE_WINDOW / 2)
+    return {
+        "wake_us": abs(wake) * 1e6,
+        "sample_error_c": abs(sample_error),
+        "flag_error": flag_error,
+        "active_ua": abs(active) * 1e6,
+        "sleep_ua": abs(sleep) * 1e6,
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
+        sweep = read_table(folder / "cycle_dc.txt", ["temp-sweep", "volts"], min_rows=5)
+        tran = read_table(folder / "cycle_tran.txt",
+                          ["time", "v(pd)", "v(sample)", "v(ready)", "v(ot_flag)", "v(vout)", "v(cap)", "idda"],
+                          min_rows=100)
+        result = figures(reference, sweep, tran, supply, temp_c)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"cycle: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
