@@ -10,7 +10,7 @@ all: build
 
 include mk/controller.mk
 
-build: core ctrl
+build: core ctrl ctrl-cosim
 
 core: build/core/ptat_core_plain.spice
 

@@ -4,7 +4,10 @@
 .include circuits/therm_channel.spice
 .include build/ctrl/therm_ctrl_cosim.spice
 
-.param vth_low=0.3 vth_high=0.3
+* The thresholds sit 3 C plus the 2 mV hysteresis either side of the DC VPTAT. A transient
+* can't fit a slope, so we take 0.80 mV/K, under every corner's fitted slope, and the
+* thresholds are never further out than that.
+.param margin={3*0.80m + 2m}
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -28,7 +31,8 @@ RS5 SETTLE_5 0 10k
 RS6 SETTLE_6 0 10k
 
 * threshold, one conversion each side of VPTAT
-VVTH VTH_SRC 0 PWL(0 {vth_low} 33u {vth_low} 34u {vth_high})
+VSIGN SIGN 0 PWL(0 -1 33u -1 34u 1)
+BVTH VTH_SRC 0 V = V(REF) + {margin} * V(SIGN)
 RVTH VTH_SRC VTH 10k
 CVTH VTH 0 1p
 
@@ -43,41 +47,36 @@ RRESET RESET_SRC RESET 1k
 XLOAD 0 VOUT SAMPLE RESET CAP adc_load
 
 * DC reference
-* The operating point is taken with PD held low through RFORCE, which the transient
-* then lifts to 1 Tohm, so the reference comes from this same netlist awake.
-VFORCE FORCE 0 0
-RFORCE PD FORCE 1m
+* Icarus runs once in an ngspice process, and XSPICE complains in every later analysis,
+* so the transient is the only one. Its operating point is taken with PD held low by SFORCE, and SHOLD keeps
+* that VPTAT on CREF for the thresholds. Both switches open before the first edge.
+VHOLD HOLD_CTL 0 PWL(0 1 50n 1 60n 0)
+SHOLD VPTAT REF HOLD_CTL 0 bench_switch
+CREF REF 0 1p
+VFORCE FORCE_CTL 0 PWL(0 1 100n 1 110n 0)
+SFORCE PD 0 FORCE_CTL 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-op
-let vptat_dc = v(VPTAT)
-let vout_dc = v(VOUT)
-wrdata cycle_ref.txt vptat_dc vout_dc
-
-dc temp -40 150 10
-let temps = v-sweep
-let volts = v(VPTAT)
-let mean_t = mean(temps)
-let mean_v = mean(volts)
-let slope = mean((temps - mean_t) * (volts - mean_v)) / mean((temps - mean_t) * (temps - mean_t))
-wrdata cycle_dc.txt volts
-
-* thresholds 3 C plus the hysteresis either side of the DC VPTAT
-let margin = 3 * slope + 2m
-let low = op1.vptat_dc - margin
-let high = op1.vptat_dc + margin
-alterparam vth_low = $&low
-alterparam vth_high = $&high
-reset
-alter RFORCE = 1e12
-
 tran 10n 86.5u
 let idda = -i(VDDA)
-wrdata cycle_tran.txt v(PD) v(SAMPLE) v(READY) v(OT_FLAG) v(VOUT) v(CAP) v(VPTAT) idda
-echo "tran_done = 1"
+let pd = v(pd)
+let sample = v(sample)
+let ready = v(ready)
+let ot_flag = v(ot_flag)
+let vout = v(vout)
+let cap = v(cap)
+let vptat = v(vptat)
+wrdata cycle_tran.txt pd sample ready ot_flag vout cap vptat idda
+
+setplot new
+let vptat_dc = tran1.v(vptat)[0]
+let vout_dc = tran1.v(vout)[0]
+let vth_low = tran1.v(vth)[0]
+wrdata cycle_ref.txt vptat_dc vout_dc vth_low
 .endc
 .end

@@ -12,13 +12,22 @@ from tools.measure.wrdata import MeasureError, read_table
 EXPECTED_FLAGS = (1, 0)
 SLEEP_DELAY = 20e-6
 AVERAGE_WINDOW = 1e-6
+SAMPLE_EDGE = 0.05
+
+# The bench has one analysis, a transient, so it can't fit a slope. We convert with
+# 0.80 mV/K, under the fitted slope of every corner, so the C figures are upper bounds.
+CONVERSION_SLOPE = 0.80e-3
+EDGE_GUARD = 0.1e-6
+
+# NumPy 2 renamed trapz
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
 def _mean(time, value, start, stop):
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
-    return float(np.trapz(value[window], time[window]) / (time[window][-1] - time[window][0]))
+    return float(trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
 def _level_at(time, value, at):
@@ -33,27 +42,32 @@ def conversions(time, pd, sample, supply, starts):
     edges = []
     for start in starts:
         wake = ptat.crossing(time, pd, half, rising=False, after=start)
-        sample_on = ptat.crossing(time, sample, half, rising=True, after=wake)
-        sample_off = ptat.crossing(time, sample, half, rising=False, after=sample_on)
+
+        # The ADC switch starts to conduct well above 5 % of the supply, so the kick of
+        # the empty capacitor comes after sample_on, and the charge its opening injects
+        # comes after sample_off.
+        sample_on = ptat.crossing(time, sample, SAMPLE_EDGE * supply, rising=True, after=wake)
+        sample_off = ptat.crossing(time, sample, (1 - SAMPLE_EDGE) * supply, rising=False, after=sample_on)
         sleep = ptat.crossing(time, pd, half, rising=True, after=sample_off)
         edges.append((wake, sample_on, sample_off, sleep))
     return edges
 
 
-def figures(reference, sweep, tran, supply, temp_c, starts=(3e-6, 40e-6)):
+def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERSION_SLOPE):
     vptat_dc = reference["vptat_dc"][0]
     vout_dc = reference["vout_dc"][0]
     ptat.check_alive(vptat_dc, temp_c)
-    slope, _ = ptat.fit_line(sweep["temp-sweep"], sweep["volts"])
 
     time = np.asarray(tran["time"])
-    edges = conversions(time, np.asarray(tran["v(pd)"]), np.asarray(tran["v(sample)"]), supply, starts)
-    vout = np.asarray(tran["v(vout)"])
-    cap = np.asarray(tran["v(cap)"])
-    flag = np.asarray(tran["v(ot_flag)"])
+    edges = conversions(time, np.asarray(tran["pd"]), np.asarray(tran["sample"]), supply, starts)
+    vout = np.asarray(tran["vout"])
+    cap = np.asarray(tran["cap"])
+    flag = np.asarray(tran["ot_flag"])
     idda = np.asarray(tran["idda"])
 
-    wake = max(ptat.settle_time(time, vout, vout_dc, 0.5 * slope, on, sample_on)
+    # The SAMPLE edge couples into VOUT through the switch's overlap before it crosses
+    # any level, so the wake window closes a little ahead of it.
+    wake = max(ptat.settle_time(time, vout, vout_dc, 0.5 * slope, on, sample_on - EDGE_GUARD)
                for on, sample_on, _, _ in edges)
     sample_error = max(abs(_level_at(time, cap, sample_off) - vptat_dc) for _, _, sample_off, _ in edges) / slope
     latched = [_level_at(time, flag, sleep + 0.5e-6) for _, _, _, sleep in edges]
@@ -82,11 +96,10 @@ def main():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         supply = float(os.environ["SIGNOFF_VDD"])
         reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
-        sweep = read_table(folder / "cycle_dc.txt", ["temp-sweep", "volts"], min_rows=5)
         tran = read_table(folder / "cycle_tran.txt",
-                          ["time", "v(pd)", "v(sample)", "v(ready)", "v(ot_flag)", "v(vout)", "v(cap)", "idda"],
+                          ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "idda"],
                           min_rows=100)
-        result = figures(reference, sweep, tran, supply, temp_c)
+        result = figures(reference, tran, supply, temp_c)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1
