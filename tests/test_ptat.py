@@ -91,6 +91,12 @@ def test_check_alive_fails_off_the_nominal_line(temp_c, share):
         ptat.check_alive(share * SLOPE * (temp_c + ptat.KELVIN), temp_c)
 
 
+@pytest.mark.parametrize("temp_c", [float("nan"), float("inf"), -float("inf")])
+def test_check_alive_fails_at_a_temperature_that_is_not_finite(temp_c):
+    with pytest.raises(MeasureError):
+        ptat.check_alive(0.28, temp_c)
+
+
 TIME = np.arange(0, 11.0)
 PULSE = np.array([0, 0, 0, 1, 2, 3, 3, 3, 2, 1, 0], dtype=float)
 

@@ -1,5 +1,6 @@
 """Figures of the cycle bench: wake-up, sample error, flag decisions and supply current."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -49,11 +50,16 @@ def conversions(time, pd, sample, supply, starts):
         sample_on = ptat.crossing(time, sample, SAMPLE_EDGE * supply, rising=True, after=wake)
         sample_off = ptat.crossing(time, sample, (1 - SAMPLE_EDGE) * supply, rising=False, after=sample_on)
         sleep = ptat.crossing(time, pd, half, rising=True, after=sample_off)
+
+        # A conversion without its own SAMPLE pulse would borrow the next one's edges.
+        if ptat.crossing(time, pd, half, rising=True, after=wake) < sample_off:
+            raise MeasureError(f"no SAMPLE pulse while PD is low from {wake:g} s")
         edges.append((wake, sample_on, sample_off, sleep))
     return edges
 
 
-def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERSION_SLOPE):
+def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERSION_SLOPE, misses=None):
+    """Figures of the run. A wake that never settles leaves wake_us out, with its reason in misses."""
     vptat_dc = reference["vptat_dc"][0]
     vout_dc = reference["vout_dc"][0]
     ptat.check_alive(vptat_dc, temp_c)
@@ -67,8 +73,14 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
 
     # The SAMPLE edge couples into VOUT through the switch's overlap before it crosses
     # any level, so the wake window closes a little ahead of it.
-    wake = max(ptat.settle_time(time, vout, vout_dc, 0.5 * slope, on, sample_on - EDGE_GUARD)
-               for on, sample_on, _, _ in edges)
+    try:
+        wake = max(ptat.settle_time(time, vout, vout_dc, 0.5 * slope, on, sample_on - EDGE_GUARD)
+                   for on, sample_on, _, _ in edges)
+    except MeasureError as error:
+        wake = None
+        if misses is None:
+            raise
+        misses.append(f"wake_us not printed: {error}")
     sample_error = max(abs(_level_at(time, cap, sample_off) - vptat_dc) for _, _, sample_off, _ in edges) / slope
     latched = [_level_at(time, flag, sleep + 0.5e-6) for _, _, _, sleep in edges]
     flag_error = flags.count_wrong(latched, list(EXPECTED_FLAGS), [supply] * len(latched))
@@ -79,13 +91,14 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
     if sleep_at + AVERAGE_WINDOW / 2 > time[-1]:
         raise MeasureError(f"transient ends at {time[-1]:g} s, before 20 us of sleep")
     sleep = _mean(time, idda, sleep_at - AVERAGE_WINDOW / 2, sleep_at + AVERAGE_WINDOW / 2)
-    return {
-        "wake_us": abs(wake) * 1e6,
+    result = {
+        "wake_us": None if wake is None else abs(wake) * 1e6,
         "sample_error_c": abs(sample_error),
         "flag_error": flag_error,
         "active_ua": abs(active) * 1e6,
         "sleep_ua": abs(sleep) * 1e6,
     }
+    return {name: value for name, value in result.items() if value is not None}
 
 
 def main():
@@ -95,14 +108,21 @@ def main():
             raise MeasureError("SIGNOFF_DIR is not set")
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         supply = float(os.environ["SIGNOFF_VDD"])
+
+        # check_alive passes any VPTAT at a temperature that isn't finite
+        if not (math.isfinite(temp_c) and math.isfinite(supply)):
+            raise MeasureError(f"SIGNOFF_TEMP {temp_c:g} or SIGNOFF_VDD {supply:g} is not finite")
         reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
         tran = read_table(folder / "cycle_tran.txt",
                           ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "idda"],
                           min_rows=100)
-        result = figures(reference, tran, supply, temp_c)
+        misses = []
+        result = figures(reference, tran, supply, temp_c, misses=misses)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1
+    for miss in misses:
+        print(f"cycle: {miss}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

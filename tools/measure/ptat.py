@@ -34,6 +34,8 @@ def nonlinearity_c(temp_c, volts):
 
 def check_alive(vptat, temp_c):
     """Raise unless VPTAT lies within 25 % of 0.93 mV/K times the absolute temperature."""
+    if not math.isfinite(temp_c):
+        raise MeasureError(f"temperature {temp_c} is not finite")
     expected = NOMINAL_SLOPE * (temp_c + KELVIN)
     if not math.isfinite(vptat) or abs(vptat - expected) > GUARD_SHARE * expected:
         raise MeasureError(f"VPTAT {vptat:.4f} V at {temp_c:g} C is not within 25 % of {expected:.4f} V; "

@@ -95,6 +95,7 @@ def figures(table, temp_c, process, root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="tempsweep.txt")
+    parser.add_argument("--root", type=Path, default=ROOT, help="folder whose circuits/ give the pair sizes")
     arguments = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -105,7 +106,8 @@ def main(argv=None):
                 raise MeasureError(f"{name} is not set")
         columns = ["temp-sweep", "vptat"] + [f"vds_{name}" for name in PAIRS] + [f"id_{name}" for name in PAIRS]
         table = read_table(Path(folder) / arguments.table, columns, min_rows=10)
-        result = figures(table, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_PROCESS"])
+        result = figures(table, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_PROCESS"],
+                         arguments.root)
     except (MeasureError, ValueError, KeyError) as error:
         print(f"tempsweep: {error}", file=sys.stderr)
         return 1

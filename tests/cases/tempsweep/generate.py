@@ -63,3 +63,10 @@ write("worst_last.txt", table(TEMPS, {("ms1", 0): (0.08, 0.1), ("mc1", 0): (0.07
 
 write("no_id_mb2.txt", table(TEMPS, {}), leave_out=("id_mb2",))
 write("stops_at_100.txt", table(np.arange(-40, 100 + 1e-9, 5.0), {}))
+
+# a field that is not a number, and a last row cut off halfway
+lines = (HERE / "worst_first.txt").read_text().splitlines()
+fields = lines[20].split()
+fields[5] = "1.2e-0x"
+(HERE / "garbled.txt").write_text("\n".join(lines[:20] + [" ".join(fields)] + lines[21:]) + "\n")
+(HERE / "cut_short.txt").write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:11])]) + "\n")

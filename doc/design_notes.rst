@@ -1,0 +1,140 @@
+Design notes
+============
+
+These notes keep each design failure we met while making the first cut of the
+channel, with its cause and the fix. Figures come from schematic runs of
+``signoff sim signoff/therm.toml BENCH --corner CORNER`` unless a note says otherwise.
+Nothing here is from an extracted layout yet.
+
+Core slope too high at L = 1 um
+-------------------------------
+
+The first core used L = 1 um for the pair devices and gave VPTAT 28 % above
+0.93 mV/K times T. The lv nMOS has a strong drain-induced barrier lowering (its
+weak-inversion current rises 69 % for 0.5 V of VDS at L = 1 um and still 37 % at
+L = 4 um, from single-device sweeps). The saturated device of each cell sees a larger
+VDS than the conducting one, so the barrier lowering adds to every step. We moved to
+L = 2 um and set the injected currents below the ratio that gives 0.93 mV/K on
+paper. The slope is now 0.846 mV/K at typ (tempsweep, typ).
+
+Nonlinearity from barrier lowering
+----------------------------------
+
+The same effect bends the curve. The VDS of each saturated device falls as the gate
+voltages drop with temperature, so its barrier-lowering share of the step falls too.
+The compensated core gives 4.64 C at typ, 2.35 C at slow and 34.0 C at fast
+(tempsweep, schematic), against 1.5 C. The uncompensated core is no better at typ,
+so junction leakage is not the cause there. This is open and listed as pending.
+Longer devices only reduce the effect slowly, and the reverse short-channel effect
+raises the threshold of long lv devices, which costs headroom at the hot end.
+
+Hot end at ff and 150 C
+-----------------------
+
+At ff and 150 C a weak-inversion lv nMOS at IC 0.1 with its source on VSSA has a VGS
+near zero, so the bottom cell's gate G1 sits at about 0 V. The follower level shift
+then cannot hold MS1 in saturation, because it is referred to the same VSSA. min_vds_ut
+falls to 0.74 at fast (5 needed) and the nonlinearity there is 34 C. This is the
+physics behind DR-1 of the plan's review, now in numbers. A fix needs a level shift
+that is not referred to VSSA, or a bottom cell lifted off VSSA. Open and pending.
+
+Low-current state of the bias loop
+----------------------------------
+
+At ss and -40 C the bias loop settled in a second stable state with the triode
+resistor MR off and the loop current a fraction of its design value. The start-up
+kick only fed the pair gate. We added a second kick device into DRIVE, the gate of
+the triode resistor, and lowered the ratio K of the triode resistor to its gate diode
+to 2, because a larger K raised the diode stack past the 1.08 V supply. The source
+lifts under the pair and the diode are 4u/2u, equal, so the body effect cancels.
+
+Start-up release
+----------------
+
+With two nMOS in series as the pull-down of the start-up sense node, the kick stayed
+half on after the loop had started. A single 0.15u/40u pull-down against two PMOS copies
+of the loop current releases the kick once the loop runs at about half its current.
+At ss and -40 C the kick device still conducts a little (the sense node settles near
+0.55 V), so the loop is partly kick-supported there.
+
+Slow loop settling
+------------------
+
+A 0.6 pF Miller capacitor in the bias loop made the loop creep for about 50 us after a
+wake. We reduced it to about 0.1 pF (8u x 8u MIM). The loop keeps 90 degrees of phase
+margin (core_loop, typ at -40 and 150 C) and the channel wakes in 14.9 us at typ
+(cycle, typ).
+
+Line sensitivity
+----------------
+
+VPTAT rises 5.2 mV from 1.08 to 1.32 V at typ, 6.18 C against 0.5 C (line, typ). The
+loop current rises 47 % over that range (0.316 to 0.465 uA in MB1), and the core moves
+about 13.5 mV for each factor e of current, because its pair devices sit near IC 0.1.
+The gate drive of the triode resistor is in moderate inversion, so the loop current
+goes with a high power of the pair's step, and that step grows with the pair's drain
+voltages through the barrier lowering. Two changes were tried on a copy of the bias
+block and measured with the same supply sweep at typ:
+
+#. An nMOS cascode on the 8x pair device, gate on NA. The loop current still rose from
+   0.315 to 0.452 uA.
+#. PMOS cascodes on the three loop branches with their gate from a long diode (1u/24u
+   and 0.5u/20u tried). The cascode gate did not follow the supply (it moved 0.13 V
+   for 0.24 V), and the loop current still rose from 0.316 to 0.448 uA.
+
+Neither went into the design. The row stays pending with its figure.
+
+Buffer
+------
+
+The mirror of the first stage is self-cascoded, so the lower device sits at a few Ut of
+VDS and the first-stage output matches the mirror. The power-down clamp on the first
+stage returns to PDB rather than VSSA, so in normal operation it sits at negative VGS
+and leaks only pA. The compensation zero is a 100 kohm rppd resistor, above 1/gm of
+the second stage at every corner, so the zero stays in the left half plane. The input pair has its well on VDDA, and its width was halved to
+keep the well junctions inside the power-down budget.
+
+Comparator
+----------
+
+The hysteresis comes from one steered tail. FLAG sends the whole tail into the source
+of the INP or the INN device, and the two sources are joined by a split rppd resistor,
+so the shift is n times 0.25 uA times 3.46 kohm, about 1 mV each way, and does not
+depend on gm. It scales with the PBIAS current (0.7 mV at 0.35 uA, 1.4 mV at 0.7 uA).
+The power-down clamps on both load nodes are matched, because each leaks about 10 nA
+at ff and 150 C in normal operation and one alone would shift the trip point. FLAG and
+PD meet in a NOR gate, so the supply path in power-down ends in an off PMOS.
+
+Controller on transistors
+-------------------------
+
+The kit's flip-flops stopped the transistor-level controller with "timestep too small"
+at the default chgtol, and the channel transient ran at about 9 CPU-seconds per
+simulated microsecond, so one 86 us cycle would take well over 4 CPU-minutes. The
+benches run the same Yosys netlist in Icarus through d_cosim behind kit buffer cells
+instead (benches/ctrl_gates.spice keeps the transistor-level deck). A cycle run at slow
+and -40 C takes 61 CPU-seconds that way. The comparator's hysteresis bench, which keeps
+one kit flip-flop, sets chgtol to 1e-16.
+
+One analysis per cycle run
+--------------------------
+
+Icarus runs once in an ngspice process. After the first analysis the co-simulation
+reports a port count of zero and XSPICE prints a message in every later analysis, which
+voids the run. The cycle bench is therefore one transient. Its DC reference is the
+transient's own operating point, taken with PD held low by a bench switch that opens
+at 0.1 us, and a second switch keeps that VPTAT on a capacitor for the thresholds. The
+bench cannot fit a slope, so it converts with 0.80 mV/K, which lies under the fitted
+slope of every corner (0.846, 0.827 and 0.801 mV/K from tempsweep at typ, slow and
+fast). Its C figures are then upper bounds. This differs from the specification's
+conversion by each corner's fitted slope and is listed as pending.
+
+SAMPLE edge in the wake window
+------------------------------
+
+The first wake figure at typ was 20.0 us, exactly the window. The SAMPLE edge couples
+into VOUT through the overlap capacitance of the ADC switch a few ns before SAMPLE
+crosses any level, about 1 mV, and the window ended on that edge. The wake window now
+closes 0.1 us before SAMPLE starts to rise, and the sample is read where SAMPLE begins
+to fall (95 % of the supply), before the switch injects its channel charge into the
+capacitor.

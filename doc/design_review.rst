@@ -1,0 +1,121 @@
+Design review
+=============
+
+This table follows each finding of the plan's review (DR-1 to DR-11) and of its second
+reading (R2-1 and R2-2) through the design. The status is that of the first cut on
+schematics. Figures name the bench and corner that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - A diode-connected saturated cell device has a VDS of tens of mV at 150 C, far
+       under the 4 Ut that saturation needs, so the bottom cell gives about 2 Ut.
+     - high
+     - Each saturated device is lifted above its gate by a source follower fed from its
+       own cell, and every saturated weak-inversion device must keep 5 Ut of VDS.
+     - tempsweep min_vds_ut at typ, slow and fast
+     - Met at typ (4.95, just under 5) and slow (6.77). Missed at fast (0.74): at ff and
+       150 C the bottom gate sits near 0 V and no VSSA-referred shift holds MS1 in
+       saturation. Pending.
+   * - DR-2
+     - The conducting device carries the whole chain current and sits at IC 0.17 to 0.41.
+     - medium
+     - Each pair device is sized for its own forward current, under IC 0.1.
+     - tempsweep max_ic
+     - Met at typ (0.097) and slow (0.068). Missed at fast (0.119). Pending with the
+       hot-end redesign.
+   * - DR-3
+     - A model fitted at 0 and 60 C misses the hot end by more than the agreement limit.
+     - high
+     - Slope and offset from runs near -12 and 122 C with leakage removed.
+     - model agreement_c at typ, and a fault that gives one mirror a temperature-dependent
+       ratio
+     - Not built yet. The model and its fault are pending.
+   * - DR-4
+     - The cycle bench judged the circuit against itself, so a dead core passed.
+     - high
+     - Reference, final value and thresholds come from a DC operating point of the same
+       netlist with PD low, and no figure is printed unless that VPTAT lies within 25 %
+       of 0.93 mV/K times T. Errors and times are magnitudes. Two conversions, one each
+       side of VTH.
+     - cycle at every corner, known-answer tests of tools/measure/cycle.py including a
+       dead core, and the no-kick fault at slow and -40 C
+     - Built. The operating point is the initial point of the cycle transient, because
+       Icarus runs once per ngspice process. The no-kick fault is pending until the
+       start-up row passes at every corner.
+   * - DR-5
+     - Start-up timed from the ramp's start could never pass, and from its end a core
+       settled during the ramp gave no value.
+     - high
+     - Timed from the ramp's end, 0 when already within 0.5 C, no value when never within.
+     - startup at slow -40 C and fast 150 C, tests of tools/measure/startup.py
+     - Built. Met at typ (0 us at -40 C, 2.40 us at 150 C). The no-kick fault is pending.
+   * - DR-6
+     - A powered-down comparator never used its lower trip point, so the flag toggled.
+     - high
+     - OT_FLAG feeds the comparator's FLAG port and selects the trip point.
+     - hysteresis: back-to-back conversions at VTH + 1.5, + 0.5 and - 1.5 mV and the
+       mirror sequence
+     - Built. wrong_flags is 0 at typ; slow and fast run at -40 and 150 C in CI.
+   * - DR-7
+     - The power-down budget came from tt leakage, while the row is judged at ff, 1.32 V,
+       150 C.
+     - medium
+     - Budget 0.7 uA at ff and 150 C, every power-down path ends in an off PMOS, kick
+       device a PMOS of W/L 0.1.
+     - cycle sleep_ua at fast and 150 C
+     - Met: 0.185 uA at fast and 150 C (cycle, fast).
+   * - DR-8
+     - The noise budget was under the sample capacitor's own kT/C.
+     - low
+     - Root-sum-square of kT/C, buffer and core under 0.1 C rms.
+     - .noise with the real load at 150 C
+     - Not built yet. Pending with the model.
+   * - DR-9
+     - The CI estimate left out faults and mismatch runs, and a transistor controller is
+       slow.
+     - medium
+     - Mismatch samples run operating points only; the slow -40 C channel transient is
+       timed, with d_cosim as the fallback.
+     - A timed CI run, recorded in the README
+     - The transistor controller ran at about 9 CPU-s per simulated us and stopped on a
+       too small timestep, so the benches use d_cosim (61 CPU-s for a cycle run at slow
+       and -40 C). The CI time is in the README.
+   * - DR-10
+     - The average current left out the controller's clock.
+     - low
+     - The model counts VDDD; in SLEEP only the START detector is clocked, through the
+       kit's clock gate.
+     - model at fast, with the controller's current from the cycle bench
+     - Not built yet. The clock gate and the average-current row are pending.
+   * - DR-11
+     - The ADC load was wired permanently, so the sample kick was never seen.
+     - low
+     - The bench switches the kit MIM capacitor through a kit nMOS driven by SAMPLE,
+       from 0 V after a reset.
+     - cycle sample_error_c at slow and -40 C
+     - Met: 0.112 C at slow and -40 C (cycle, slow).
+   * - R2-1
+     - The binding nonlinearity row is judged on a schematic core, so wiring and unequal
+       junction areas of the drawn core can never fail it.
+     - high
+     - A drawn ptat_core with DRC and LVS, a configuration of kind analog, and every
+       temperature sweep on the freshly extracted core, failing if it is missing.
+     - tempsweep on the extracted core
+     - Not built yet. The layout, its configuration and the extracted sweep are pending;
+       until then every nonlinearity figure is stated as schematic.
+   * - R2-2
+     - Trim errors printed as magnitudes understate their 3-sigma spread.
+     - medium
+     - The trim_error figures are printed signed; the magnitude rule applies only to
+       figures judged one run at a time.
+     - A test of the model with samples of both signs and a known sigma
+     - Not built yet. The rule stands in the pending description of the model.

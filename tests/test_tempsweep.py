@@ -1,0 +1,130 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools.measure import tempsweep
+from tools.measure.wrdata import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "tempsweep"
+COLUMNS = (["temp-sweep", "vptat"] + [f"vds_{name}" for name in tempsweep.PAIRS]
+           + [f"id_{name}" for name in tempsweep.PAIRS])
+
+# thermal voltage at the ends of the sweep
+UT_COLD = 8.617333262e-5 * (273.15 - 40)
+UT_HOT = 8.617333262e-5 * (273.15 + 150)
+
+
+def load(case):
+    return read_table(CASES / case, COLUMNS, min_rows=10)
+
+
+def run_post(tmp_path, case, drop=(), root=CASES, process="tt"):
+    if case is not None:
+        shutil.copy(CASES / case, tmp_path / "tempsweep.txt")
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": process}
+    for name in drop:
+        env.pop(name, None)
+    return subprocess.run([sys.executable, "-m", "tools.measure.tempsweep", "--root", str(root)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+# known answers
+def test_bow_of_08_c_on_093_mv_per_k():
+    result = tempsweep.figures(load("worst_first.txt"), 27, "tt", CASES)
+    assert result["nonlinearity_c"] == pytest.approx(0.8, rel=1e-6)
+    assert result["slope_mv_per_k"] == pytest.approx(0.93, rel=1e-6)
+
+
+def test_bow_either_way_gives_the_same_nonlinearity():
+    table = load("worst_first.txt")
+    temps = np.asarray(table["temp-sweep"])
+    vptat = np.asarray(table["vptat"])
+    line = 0.93e-3 * (temps + 273.15)
+    table["vptat"] = list(2 * line - vptat)
+    assert tempsweep.figures(table, 27, "tt", CASES)["nonlinearity_c"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_falling_vptat_fails():
+    table = load("worst_first.txt")
+    table["vptat"] = table["vptat"][::-1]
+    with pytest.raises(MeasureError):
+        tempsweep.figures(table, 27, "tt", CASES)
+
+
+def test_worst_first_in_the_sweep():
+    result = tempsweep.figures(load("worst_first.txt"), 27, "tt", CASES)
+    assert result["min_vds_ut"] == pytest.approx(0.05 / UT_COLD, rel=1e-6)
+    assert result["max_ic"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_worst_last_in_the_sweep():
+    result = tempsweep.figures(load("worst_last.txt"), 27, "tt", CASES)
+    assert result["min_vds_ut"] == pytest.approx(0.1 / UT_HOT, rel=1e-6)
+    assert result["max_ic"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_inversion_coefficient_follows_the_process():
+    # Currents were written for tt, so at ff the planted IC shrinks by the ratio at -40 C.
+    result = tempsweep.figures(load("worst_first.txt"), 27, "ff", CASES)
+    assert result["max_ic"] == pytest.approx(0.6 * 7.239e-07 / 7.641e-07, rel=1e-6)
+
+
+def test_sizes_of_the_test_circuits():
+    sizes = {name: tempsweep.width_over_length(name, CASES) for name in tempsweep.PAIRS}
+    assert sizes == {"mc1": 10, "ms1": 80, "mc2": 10, "ms2": 10, "mc3": 10, "ms3": 10,
+                     "mc4": 10, "ms4": 10, "mb1": 4, "mb2": 32}
+
+
+def test_project_circuits_hold_every_pair_device():
+    sizes = {name: tempsweep.width_over_length(name) for name in tempsweep.PAIRS}
+    for cell in "1234":
+        assert sizes[f"ms{cell}"] == pytest.approx(8 * sizes[f"mc{cell}"])
+    assert sizes["mb2"] == pytest.approx(8 * sizes["mb1"])
+
+
+# command line
+def test_post_prints_every_figure(tmp_path):
+    result = run_post(tmp_path, "worst_last.txt")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (text.split(" = ") for text in result.stdout.splitlines())}
+    assert figures == {
+        "nonlinearity_c": pytest.approx(0.8, rel=1e-5),
+        "slope_mv_per_k": pytest.approx(0.93, rel=1e-5),
+        "min_vds_ut": pytest.approx(0.1 / UT_HOT, rel=1e-5),
+        "max_ic": pytest.approx(0.6, rel=1e-5),
+    }
+
+
+@pytest.mark.parametrize("case", ["stops_at_100.txt", "no_id_mb2.txt", "garbled.txt", "cut_short.txt", None])
+def test_bad_table_gives_no_figure(tmp_path, case):
+    result = run_post(tmp_path, case)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("tempsweep: ")
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"])
+def test_missing_environment_fails(tmp_path, name):
+    result = run_post(tmp_path, "worst_first.txt", drop=[name])
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert result.stdout == ""
+
+
+def test_unknown_process_fails(tmp_path):
+    result = run_post(tmp_path, "worst_first.txt", process="nokit")
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+
+
+def test_missing_circuit_fails(tmp_path):
+    result = run_post(tmp_path, "worst_first.txt", root=tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert result.stdout == ""
