@@ -1,5 +1,9 @@
 * line: VPTAT of the channel against the supply from 1.08 to 1.32 V, PD low
 
+* The operating point at ss and -40 C failed every stepping method without a shunt.
+* 1 pA/V on each node is far below every branch current of the channel.
+.option rshunt=1e12
+
 .include adc_load.spice
 .include circuits/therm_channel.spice
 

@@ -1,5 +1,9 @@
 * tempsweep: VPTAT of the channel from -40 to 150 C, PD low
 
+* The operating point at ss and -40 C failed every stepping method without a shunt.
+* 1 pA/V on each node is far below every branch current of the channel.
+.option rshunt=1e12
+
 .include adc_load.spice
 .include circuits/therm_channel.spice
 

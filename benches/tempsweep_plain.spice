@@ -1,5 +1,9 @@
 * tempsweep_plain: VPTAT of the channel with the uncompensated core, -40 to 150 C, PD low
 
+* The operating point at ss and -40 C failed every stepping method without a shunt.
+* 1 pA/V on each node is far below every branch current of the channel.
+.option rshunt=1e12
+
 .include adc_load.spice
 
 * therm_channel with ptat_core_plain, the core without its leakage dummies
