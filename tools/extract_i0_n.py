@@ -164,6 +164,37 @@ echo "pmos_junction = $&i(Vpj)"
     return values
 
 
+def supply_leakage(corner, temp_c, folder, width_um=10.0, length="1u", volts=1.32):
+    """Off current across the whole supply of one nMOS, one pMOS and two nMOS in series."""
+    deck = _header("supply leakage", corner, temp_c, "method=gear reltol=1e-5") + f"""
+Xnoff dn 0 0 0 sg13_lv_nmos w={width_um}u l={length} ng=1
+Vdn dn 0 dc {volts}
+Xpoff 0 vdd vdd vdd sg13_lv_pmos w={width_um}u l={length} ng=1
+Vdd vdd 0 dc {volts}
+Xtop ds 0 mid 0 sg13_lv_nmos w={width_um}u l={length} ng=1
+Xbottom mid 0 0 0 sg13_lv_nmos w={width_um}u l={length} ng=1
+Vds ds 0 dc {volts}
+.control
+set num_threads=1
+op
+echo "nmos_off = $&i(Vdn)"
+echo "pmos_off = $&i(Vdd)"
+echo "nmos_stack_off = $&i(Vds)"
+echo "stack_mid = $&v(mid)"
+.endc
+.end
+"""
+    _run(deck, folder)
+    values = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("nmos_off", "pmos_off", "nmos_stack_off", "stack_mid"):
+            values[name.strip()] = abs(float(value))
+    if len(values) != 4:
+        raise MeasureError(f"supply leakage run in {folder} printed {sorted(values)}")
+    return values
+
+
 # Report
 
 def report(build):
@@ -225,6 +256,28 @@ def report(build):
             values = leakage(corner, temp_c, build / f"leakage_{corner}_{temp_c}")
             lines += [f"   * - {corner}", f"     - {temp_c}"] + [
                 f"     - {values[key]:.2e}" for key in ("nmos_off", "nmos_junction", "pmos_off", "pmos_junction")]
+
+    lines += [
+        "",
+        "Power-down leakage at the hot corner",
+        "------------------------------------",
+        "",
+        "Each device is W 10 um, L 1 um with its gate on its source and the whole 1.32 V",
+        "supply across it, at ff and 150 C, where the power-down row is judged. The stack is",
+        "two such nMOS in series with both gates at 0 V.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Device",
+        "     - Off current (A)",
+    ]
+    values = supply_leakage("ff", 150, build / "supply_leakage_ff_150")
+    lines += ["   * - one nMOS", f"     - {values['nmos_off']:.2e}",
+              "   * - one pMOS", f"     - {values['pmos_off']:.2e}",
+              "   * - two nMOS in series", f"     - {values['nmos_stack_off']:.2e}",
+              "",
+              f"The middle node of the stack settles at {values['stack_mid']:.3f} V."]
     return "\n".join(lines) + "\n"
 
 
