@@ -68,6 +68,11 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
     edges = conversions(time, np.asarray(tran["pd"]), np.asarray(tran["sample"]), supply, starts)
     vout = np.asarray(tran["vout"])
     cap = np.asarray(tran["cap"])
+
+    # A core that runs at the operating point can still stay dead in the transient.
+    vptat = np.asarray(tran["vptat"])
+    for _, _, sample_off, _ in edges:
+        ptat.check_alive(_level_at(time, vptat, sample_off), temp_c)
     flag = np.asarray(tran["ot_flag"])
     idda = np.asarray(tran["idda"])
 
@@ -114,7 +119,7 @@ def main():
             raise MeasureError(f"SIGNOFF_TEMP {temp_c:g} or SIGNOFF_VDD {supply:g} is not finite")
         reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
         tran = read_table(folder / "cycle_tran.txt",
-                          ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "idda"],
+                          ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "vptat", "idda"],
                           min_rows=100)
         misses = []
         result = figures(reference, tran, supply, temp_c, misses=misses)

@@ -45,6 +45,7 @@ class Case:
     vptat_dc: float = VPTAT_DC
     vout_dc: float = VOUT_DC
     stop_us: float = STOP_US
+    transient_vptat: float = None
 
 
 def waveforms(case):
@@ -126,6 +127,8 @@ def levels(case):
         assert np.all(np.diff(times) > 0), name
         columns[name] = np.interp(time_us, times, values)
     columns["vptat"] = columns["vout"] + (case.vptat_dc - case.vout_dc)
+    if case.transient_vptat is not None:
+        columns["vptat"] = np.full(time_us.size, case.transient_vptat)
     return columns
 
 
@@ -177,6 +180,9 @@ write("early_end", replace(NOMINAL, stop_us=83.3))
 write("dead_core", replace(NOMINAL, vptat_dc=2.0e-3, vout_dc=2.1e-3,
                            first=replace(NOMINAL.first, cap_error=0.0),
                            second=replace(NOMINAL.second, cap_error=0.0)))
+
+# the operating point found the running core, but the transient core stayed dead
+write("dead_in_transient", replace(NOMINAL, transient_vptat=2.0e-3))
 
 # VOUT stays 2.5 bands low in the second conversion
 write("never_settles", replace(NOMINAL, second=replace(NOMINAL.second, vout_offset=-1.0e-3)))
