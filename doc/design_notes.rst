@@ -33,8 +33,12 @@ Hot end at ff and 150 C
 
 At ff and 150 C a weak-inversion lv nMOS at IC 0.1 with its source on VSSA has a VGS
 near zero, so the bottom cell's gate G1 sits at about 0 V. The follower level shift
-then cannot hold MS1 in saturation, because it is referred to the same VSSA. min_vds_ut
-falls to 0.74 at fast (5 needed) and the nonlinearity there is 34 C. This is the
+then cannot hold MS1 in saturation, because it is referred to the same VSSA. MS1 keeps
+27 mV of VDS there (0.74 Ut, 5 Ut needed), against 180 mV at tt and 150 C and 247 mV at
+ss and 150 C (tempsweep at each corner), and the nonlinearity at fast is 34 C. The
+chain current in MC1 also rises from 2.9 uA at 27 C to 4.9 uA at 150 C at tt, more than
+the mu Ut^2 law of the loop gives, so the inversion level and the follower voltages
+move with temperature as well. This is the
 physics behind DR-1 of the plan's review, now in numbers. A fix needs a level shift
 that is not referred to VSSA, or a bottom cell lifted off VSSA. Open and pending.
 
@@ -73,7 +77,7 @@ loop current rises 47 % over that range (0.316 to 0.465 uA in MB1), and the core
 about 13.5 mV for each factor e of current, because its pair devices sit near IC 0.1.
 The gate drive of the triode resistor is in moderate inversion, so the loop current
 goes with a high power of the pair's step, and that step grows with the pair's drain
-voltages through the barrier lowering. Two changes were tried on a copy of the bias
+voltages through the barrier lowering. Three changes were tried on a copy of the bias
 block and measured with the same supply sweep at typ:
 
 #. An nMOS cascode on the 8x pair device, gate on NA. The loop current still rose from
@@ -81,8 +85,34 @@ block and measured with the same supply sweep at typ:
 #. PMOS cascodes on the three loop branches with their gate from a long diode (1u/24u
    and 0.5u/20u tried). The cascode gate did not follow the supply (it moved 0.13 V
    for 0.24 V), and the loop current still rose from 0.316 to 0.448 uA.
+#. Matched nMOS cascodes on both pair devices, gates on NA, 4 times the pair's density
+   (2u/1u and 16u/1u), with a wider follower (2u/6u) so that the 8x cascode keeps some
+   VDS at 1.08 V. The loop current then rose only 12 % and the line figure fell to
+   1.82 C. But the loop current's temperature law changed, and the nonlinearity rose to
+   7.12 C at typ, 4.34 C at slow and 70.7 C at fast (tempsweep on the modified copy).
 
-Neither went into the design. The row stays pending with its figure.
+None of them went into the design. A run that held the 8x pair device's drain at a fixed
+voltage with an ideal source kept the pair's step flat to 1 mV over the supply, so the
+drain voltage of that device is the main path. The row stays pending with its best
+figure of the kept design, 6.18 C.
+
+Slow wake at ss and 150 C
+-------------------------
+
+At ss, 1.08 V and 150 C the whole bias loop creeps after a wake: PBIAS falls from 646 to
+624 mV and DRIVE rises from 481 to 519 mV between 5 and 60 us, with a time constant of
+about 10 us, and VPTAT follows it from 416 to 421 mV. VOUT is still 0.43 mV (about 0.5 C)
+from its DC value when SAMPLE rises, so the wake row has no value there. The loop's
+current is only loosely defined (see the line sensitivity above), so its slow mode has
+little restoring force. Open and pending.
+
+Power-down leakage
+------------------
+
+At ff, 1.32 V and 150 C one off lv nMOS of 10/1 um leaks 1.28 uA across the supply, two
+in series still 0.42 uA, and the same pMOS 21.5 nA (doc/device_data.rst). So every
+power-down path ends in an off PMOS, and the channel sleeps at 0.185 uA there (cycle,
+fast at 150 C).
 
 Buffer
 ------

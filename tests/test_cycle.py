@@ -76,6 +76,7 @@ def test_post_prints_figures(case, expected):
 @pytest.mark.parametrize("case", [
     "dead_core",
     "dead_in_transient",
+    "dead_buffer_in_transient",
     "early_end",
     "first_unsampled",
     "no_reference",

@@ -69,10 +69,12 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
     vout = np.asarray(tran["vout"])
     cap = np.asarray(tran["cap"])
 
-    # A core that runs at the operating point can still stay dead in the transient.
+    # A channel that runs at the operating point can still stay dead in the transient.
+    # With the loop dead the core can float near its running level, so VOUT is checked too.
     vptat = np.asarray(tran["vptat"])
     for _, _, sample_off, _ in edges:
         ptat.check_alive(_level_at(time, vptat, sample_off), temp_c)
+        ptat.check_alive(_level_at(time, vout, sample_off), temp_c, "VOUT", "the channel")
     flag = np.asarray(tran["ot_flag"])
     idda = np.asarray(tran["idda"])
 

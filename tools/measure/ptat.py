@@ -32,14 +32,14 @@ def nonlinearity_c(temp_c, volts):
     return float(np.max(np.abs(residual)) / slope)
 
 
-def check_alive(vptat, temp_c):
+def check_alive(vptat, temp_c, what="VPTAT", subject="the core"):
     """Raise unless VPTAT lies within 25 % of 0.93 mV/K times the absolute temperature."""
     if not math.isfinite(temp_c):
         raise MeasureError(f"temperature {temp_c} is not finite")
     expected = NOMINAL_SLOPE * (temp_c + KELVIN)
     if not math.isfinite(vptat) or abs(vptat - expected) > GUARD_SHARE * expected:
-        raise MeasureError(f"VPTAT {vptat:.4f} V at {temp_c:g} C is not within 25 % of {expected:.4f} V; "
-                           "the core is not running")
+        raise MeasureError(f"{what} {vptat:.4f} V at {temp_c:g} C is not within 25 % of {expected:.4f} V; "
+                           f"{subject} is not running")
 
 
 def settle_time(time, value, final, band, start, stop):

@@ -46,6 +46,7 @@ class Case:
     vout_dc: float = VOUT_DC
     stop_us: float = STOP_US
     transient_vptat: float = None
+    transient_vout: float = None
 
 
 def waveforms(case):
@@ -129,6 +130,8 @@ def levels(case):
     columns["vptat"] = columns["vout"] + (case.vptat_dc - case.vout_dc)
     if case.transient_vptat is not None:
         columns["vptat"] = np.full(time_us.size, case.transient_vptat)
+    if case.transient_vout is not None:
+        columns["vout"] = np.full(time_us.size, case.transient_vout)
     return columns
 
 
@@ -183,6 +186,9 @@ write("dead_core", replace(NOMINAL, vptat_dc=2.0e-3, vout_dc=2.1e-3,
 
 # the operating point found the running core, but the transient core stayed dead
 write("dead_in_transient", replace(NOMINAL, transient_vptat=2.0e-3))
+
+# the loop stayed dead in the transient, so the buffer is off while the core floats near its level
+write("dead_buffer_in_transient", replace(NOMINAL, transient_vout=1.0e-3))
 
 # VOUT stays 2.5 bands low in the second conversion
 write("never_settles", replace(NOMINAL, second=replace(NOMINAL.second, vout_offset=-1.0e-3)))
