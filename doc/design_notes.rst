@@ -61,6 +61,33 @@ of the loop current releases the kick once the loop runs at about half its curre
 At ss and -40 C the kick device still conducts a little (the sense node settles near
 0.55 V), so the loop is partly kick-supported there.
 
+Kick still on at -40 C
+----------------------
+
+The start-up kick is not fully off at the cold end. The two sense copies only just
+outrun the 0.15u/40u pull-down when the loop current is low, so at -40 C the sense node
+settles at 0.77 V (typ) and 0.55 V (slow) instead of VDDA, and each kick device passes
+42 nA at typ and 84 nA at slow against a loop current of 0.37 and 0.23 uA (DC sweeps of
+the channel with the kick currents printed). At 27 and 150 C the kick leaks under 0.1 %
+of the loop current. A sweep with the loop's PBIAS forced shows why the kick matters:
+the 8x pair device asks for only 0.91 to 0.93 times the copy current at ss and -40 C at
+every current, so the loop alone has no running state there and the kick holds it up.
+At typ the ratio is 1.01 to 1.03 below 0.1 uA, barely above one, so the loop is nearly
+degenerate in weak inversion. Two changes were tried on a copy of the channel:
+
+#. MR at the same length as MD (2u/10u, still K = 2). The ratio rose to 1.2 to 1.4 at
+   -40 C and the loop runs alone at every corner, but the loop current rose 25 %, max_ic
+   reached 0.117 at typ, and the nonlinearity became 5.05 C at typ, 4.04 C at slow and
+   20.7 C at fast (tempsweep on the copy). MR and MD at 13 um brought the current back
+   and raised the nonlinearity to 6.12 C at typ and 57 C at fast.
+#. A start-up that latches its kick off once four sense copies outrun the pull-down,
+   with the kick supply cut by a PMOS in power-down. The kick then leaks only fA to pA,
+   but the DC operating point of the cycle bench found the dead loop with the latch set,
+   so every cycle figure was lost, and at slow and -40 C the loop crept and missed the
+   start-up row.
+
+Neither went into the design. The kick release is listed as pending.
+
 Slow loop settling
 ------------------
 
