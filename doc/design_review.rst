@@ -49,15 +49,17 @@ schematics. Figures name the bench and corner that made them.
      - cycle at every corner, known-answer tests of tools/measure/cycle.py including a
        dead core, and the no-kick fault at slow and -40 C
      - Built. The operating point is the initial point of the cycle transient, because
-       Icarus runs once per ngspice process. The no-kick fault is pending until the
-       start-up row passes at every corner.
+       Icarus runs once per ngspice process, and the transient must show VPTAT and VOUT
+       alive at each sample. The no-kick fault is caught at slow and -40 C.
    * - DR-5
      - Start-up timed from the ramp's start could never pass, and from its end a core
        settled during the ramp gave no value.
      - high
      - Timed from the ramp's end, 0 when already within 0.5 C, no value when never within.
      - startup at slow -40 C and fast 150 C, tests of tools/measure/startup.py
-     - Built. Met at typ (0 us at -40 C, 2.40 us at 150 C). The no-kick fault is pending.
+     - Built. Met at every corner, 0 to 11.8 us (startup, CI run), and the no-kick fault
+       is caught at slow and -40 C. The kick is not fully released at -40 C and holds the
+       loop up at ss there (pending).
    * - DR-6
      - A powered-down comparator never used its lower trip point, so the flag toggled.
      - high
@@ -72,7 +74,9 @@ schematics. Figures name the bench and corner that made them.
      - Budget 0.7 uA at ff and 150 C, every power-down path ends in an off PMOS, kick
        device a PMOS of W/L 0.1.
      - cycle sleep_ua at fast and 150 C
-     - Met: 0.185 uA at fast and 150 C (cycle, fast).
+     - Met: 0.185 uA at fast and 150 C (cycle, fast). At ff, 1.32 V and 150 C one off
+       10/1 um nMOS leaks 1.28 uA, two in series 0.42 uA, the pMOS 21.5 nA
+       (doc/device_data.rst).
    * - DR-8
      - The noise budget was under the sample capacitor's own kT/C.
      - low

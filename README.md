@@ -58,6 +58,11 @@ ends.
 | Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench, CI run |
 | Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
 
+Open problems of this cut, each with its figure, are in `signoff/pending`. The largest
+are the nonlinearity (barrier lowering in the pair devices, and MS1 out of saturation at
+ff and 150 C), the line sensitivity (the bias loop current follows the supply), and the
+start-up kick, which is not fully released at -40 C and holds the loop up at ss there.
+
 The cycle bench converts volts to C with 0.80 mV/K, which lies under every corner's
 fitted slope, so its C figures are upper bounds (see `doc/design_notes.rst`).
 The device data behind the sizing are in `doc/device_data.rst`, the design failures met
@@ -120,6 +125,20 @@ use the d_cosim model. On transistors the kit's flip-flops stopped the transient
 which puts one 86 us cycle well over 4 CPU-minutes. Through d_cosim one cycle run at
 slow and -40 C takes 61 CPU-seconds. `benches/ctrl_gates.spice` keeps the
 transistor-level deck.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+project.
+
+| Fault | What it breaks | Caught by |
+|---|---|---|
+| `startup_no_kick` | the start-up kick devices are removed | the startup bench at slow and -40 C gives no value, because VPTAT never gets within 0.5 C |
+| `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C gives no figure, because VOUT is dead at the sample |
+| `ctrl_no_sync` | OT_RAW passes one flip-flop instead of two | controller_bench |
+
+The circuit fault that must move a model figure and the layout fault come with the model
+and the layout.
 
 ## Continuous integration
 
