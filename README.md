@@ -58,6 +58,14 @@ ends.
 | Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench, CI run |
 | Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
 
+![VPTAT over temperature at the three corners](doc/figures/vptat.png)
+
+![Two conversions at typ](doc/figures/cycle_typ.png)
+
+Both plots are made by `tools/plot_curves.py` from the tables of the CI run. The slow curve
+bends near 50 C, inside the range where the start-up kick lets go of the loop (each kick
+device passes 84 nA at -40 C and 4 pA at 55 C at slow).
+
 Open problems of this cut, each with its figure, are in `signoff/pending`. The largest
 are the nonlinearity (barrier lowering in the pair devices, and MS1 out of saturation at
 ff and 150 C), the line sensitivity (the bias loop current follows the supply), and the
@@ -143,5 +151,7 @@ and the layout.
 ## Continuous integration
 
 `.ci/run` installs the Debian and Python packages it needs, prints `signoff/pending`
-and calls `make test`. The whole CI run took TBD minutes on 8 cores (see the last CI
-run).
+and calls `make test`. On a clean clone with an empty HOME the whole CI run took 3 min
+40 s of wall time on 8 cores (13 CPU-minutes), of which `signoff run` took about 3.5
+minutes, the faults included. It ends in SIGNOFF OPEN while rows stand in
+`signoff/pending`.
