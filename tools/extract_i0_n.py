@@ -154,14 +154,8 @@ echo "pmos_junction = $&i(Vpj)"
 .end
 """
     _run(deck, folder)
-    values = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in ("nmos_off", "nmos_junction", "pmos_off", "pmos_junction"):
-            values[name.strip()] = abs(float(value)) / width_um
-    if len(values) != 4:
-        raise MeasureError(f"leakage run in {folder} printed {sorted(values)}")
-    return values
+    values = _printed(folder, ("nmos_off", "nmos_junction", "pmos_off", "pmos_junction"))
+    return {name: value / width_um for name, value in values.items()}
 
 
 def supply_leakage(corner, temp_c, folder, width_um=10.0, length="1u", volts=1.32):
@@ -185,13 +179,18 @@ echo "stack_mid = $&v(mid)"
 .end
 """
     _run(deck, folder)
+    return _printed(folder, ("nmos_off", "pmos_off", "nmos_stack_off", "stack_mid"))
+
+
+def _printed(folder, names):
+    """Magnitudes of the 'name = value' lines that a run printed, every name present."""
     values = {}
     for line in (folder / "run.log").read_text().splitlines():
         name, _, value = line.partition(" = ")
-        if name.strip() in ("nmos_off", "pmos_off", "nmos_stack_off", "stack_mid"):
+        if name.strip() in names:
             values[name.strip()] = abs(float(value))
-    if len(values) != 4:
-        raise MeasureError(f"supply leakage run in {folder} printed {sorted(values)}")
+    if set(values) != set(names):
+        raise MeasureError(f"run in {folder} printed {sorted(values)}, not {sorted(names)}")
     return values
 
 

@@ -1,14 +1,11 @@
 """Figures of the cycle bench: wake-up, sample error, flag decisions and supply current."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from tools.measure import flags, ptat
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, print_figures, read_table, run_folder, run_number
 
 EXPECTED_FLAGS = (1, 0)
 SLEEP_DELAY = 20e-6
@@ -110,15 +107,9 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
 
 def main():
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise MeasureError("SIGNOFF_DIR is not set")
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-
-        # check_alive passes any VPTAT at a temperature that isn't finite
-        if not (math.isfinite(temp_c) and math.isfinite(supply)):
-            raise MeasureError(f"SIGNOFF_TEMP {temp_c:g} or SIGNOFF_VDD {supply:g} is not finite")
+        folder = run_folder()
+        temp_c = run_number("SIGNOFF_TEMP")
+        supply = run_number("SIGNOFF_VDD")
         reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
         tran = read_table(folder / "cycle_tran.txt",
                           ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "vptat", "idda"],
@@ -130,8 +121,7 @@ def main():
         return 1
     for miss in misses:
         print(f"cycle: {miss}", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -1,14 +1,12 @@
 """Line sensitivity of VPTAT, in C of the slope fitted over -40 to 150 C."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from tools.measure import ptat
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, print_figures, read_table, run_folder, run_number
 
 SUPPLY_RANGE = (1.08, 1.32)
 TEMP_RANGE = (-40.0, 150.0)
@@ -64,20 +62,15 @@ def main(argv=None):
     parser.add_argument("--temp-table", default="line_temp.txt", help="temperature sweep, relative to SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise MeasureError("SIGNOFF_TEMP is not set")
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        line_table = read_table(Path(folder) / arguments.table, ["v-sweep", "vptat"], min_rows=3)
-        temp_table = read_table(Path(folder) / arguments.temp_table, ["temp-sweep", "vptat"], min_rows=10)
+        folder = run_folder()
+        temp_c = run_number("SIGNOFF_TEMP")
+        line_table = read_table(folder / arguments.table, ["v-sweep", "vptat"], min_rows=3)
+        temp_table = read_table(folder / arguments.temp_table, ["temp-sweep", "vptat"], min_rows=10)
         result = figures(line_table, temp_table, temp_c)
     except (MeasureError, ValueError) as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -1,14 +1,12 @@
 """Core start-up time after a supply ramp, to within 0.5 C of the DC value of VPTAT."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from tools.measure import line, ptat
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, print_figures, read_table, run_folder, run_number
 
 BAND_C = 0.5
 TIME_TOLERANCE = 1e-9
@@ -46,20 +44,15 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=140e-6, help="end of the settling window in s")
     arguments = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise MeasureError("SIGNOFF_TEMP is not set")
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        tran_table = read_table(Path(folder) / arguments.table, ["time", "vptat", "vptat_dc"], min_rows=10)
-        temp_table = read_table(Path(folder) / arguments.temp_table, ["temp-sweep", "vptat"], min_rows=10)
+        folder = run_folder()
+        temp_c = run_number("SIGNOFF_TEMP")
+        tran_table = read_table(folder / arguments.table, ["time", "vptat", "vptat_dc"], min_rows=10)
+        temp_table = read_table(folder / arguments.temp_table, ["temp-sweep", "vptat"], min_rows=10)
         result = figures(tran_table, temp_table, temp_c, arguments.ramp_end, arguments.stop)
     except (MeasureError, ValueError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

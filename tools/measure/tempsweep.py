@@ -1,7 +1,6 @@
 """Figures of the tempsweep benches: nonlinearity, pair headroom and inversion level."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from tools.measure import ptat
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, print_figures, read_table, run_folder, run_number
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 ROOT = Path(__file__).resolve().parents[2]
@@ -98,21 +97,17 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT, help="folder whose circuits/ give the pair sizes")
     arguments = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        for name in ("SIGNOFF_TEMP", "SIGNOFF_PROCESS"):
-            if name not in os.environ:
-                raise MeasureError(f"{name} is not set")
+        folder = run_folder()
+        temp_c = run_number("SIGNOFF_TEMP")
+        if "SIGNOFF_PROCESS" not in os.environ:
+            raise MeasureError("SIGNOFF_PROCESS is not set")
         columns = ["temp-sweep", "vptat"] + [f"vds_{name}" for name in PAIRS] + [f"id_{name}" for name in PAIRS]
-        table = read_table(Path(folder) / arguments.table, columns, min_rows=10)
-        result = figures(table, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_PROCESS"],
-                         arguments.root)
+        table = read_table(folder / arguments.table, columns, min_rows=10)
+        result = figures(table, temp_c, os.environ["SIGNOFF_PROCESS"], arguments.root)
     except (MeasureError, ValueError, KeyError) as error:
         print(f"tempsweep: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -1,6 +1,7 @@
 """Reader for ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
 
 import math
+import os
 from pathlib import Path
 
 
@@ -44,6 +45,32 @@ def read_table(path, columns=None, min_rows=2):
         if name not in table:
             raise MeasureError(f"{path}: no column '{name}' (has {', '.join(names)})")
     return table
+
+
+def run_folder():
+    """The run folder that signoff gives a post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def run_number(name):
+    """A finite number from the run's environment, e.g. SIGNOFF_TEMP."""
+    if name not in os.environ:
+        raise MeasureError(f"{name} is not set")
+    try:
+        value = float(os.environ[name])
+    except ValueError:
+        raise MeasureError(f"{name} '{os.environ[name]}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} {value} is not finite")
+    return value
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
 
 
 def _is_number(text):
