@@ -23,8 +23,8 @@ Nonlinearity from barrier lowering
 The same effect bends the curve. The VDS of each saturated device falls as the gate
 voltages drop with temperature, so its barrier-lowering share of the step falls too.
 The compensated core gives 4.64 C at typ, 2.35 C at slow and 34.0 C at fast
-(tempsweep, schematic), against 1.5 C. The uncompensated core is no better at typ,
-so junction leakage is not the cause there. This is open and listed as pending.
+(tempsweep, schematic), against 1.5 C. The uncompensated core gives about the same
+(4.63 C at typ), so junction leakage is not the cause there. This is open and listed as pending.
 Longer devices only reduce the effect slowly, and the reverse short-channel effect
 raises the threshold of long lv devices, which costs headroom at the hot end.
 
@@ -137,7 +137,7 @@ Power-down leakage
 ------------------
 
 At ff, 1.32 V and 150 C one off lv nMOS of 10/1 um leaks 1.28 uA across the supply, two
-in series still 0.42 uA, and the same pMOS 21.5 nA (doc/device_data.rst). So every
+in series still 0.42 uA, and the same pMOS 21.5 nA (Device data, Power-down leakage at the hot corner). So every
 power-down path ends in an off PMOS, and the channel sleeps at 0.185 uA there (cycle,
 fast at 150 C).
 

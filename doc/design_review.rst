@@ -76,7 +76,7 @@ schematics. Figures name the bench and corner that made them.
      - cycle sleep_ua at fast and 150 C
      - Met: 0.185 uA at fast and 150 C (cycle, fast). At ff, 1.32 V and 150 C one off
        10/1 um nMOS leaks 1.28 uA, two in series 0.42 uA, the pMOS 21.5 nA
-       (doc/device_data.rst).
+       (Device data, Power-down leakage at the hot corner).
    * - DR-8
      - The noise budget was under the sample capacitor's own kT/C.
      - low

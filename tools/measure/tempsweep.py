@@ -15,7 +15,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 ROOT = Path(__file__).resolve().parents[2]
 
 # Specific current per square of the lv nMOS (A) at -40, 27 and 150 C, from the
-# extraction in doc/device_data.rst (W 10 um, L 1 um).
+# extraction recorded in Device data, Weak-inversion parameters (W 10 um, L 1 um).
 SPECIFIC_CURRENT = {
     "tt": (7.239e-07, 8.006e-07, 8.242e-07),
     "ss": (6.761e-07, 7.520e-07, 7.743e-07),

@@ -40,7 +40,7 @@ ends.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Nonlinearity | 1.5 C | 4.64 C typ, 2.33 C slow, 34.0 C fast (missed) | tempsweep, CI run |
-| Nonlinearity, uncompensated core | 1.5 C, own stretch row | 5.0 C typ, 34.0 C fast (missed) | tempsweep_plain, CI run |
+| Nonlinearity, uncompensated core | 1.5 C, own stretch row | 4.63 C typ, 2.34 C slow, 33.9 C fast (missed) | tempsweep_plain, CI run |
 | Slope | about 0.93 mV/K | 0.846 typ, 0.827 slow, 0.801 fast mV/K | tempsweep, CI run |
 | Pair headroom (min VDS / Ut, 5 needed) | plan | 4.95 typ, 6.78 slow, 0.74 fast | tempsweep, CI run |
 | Pair inversion (max IC, under 0.1) | plan | 0.097 typ, 0.068 slow, 0.119 fast | tempsweep, CI run |
@@ -50,7 +50,7 @@ ends.
 | Flag decisions | 0 wrong | 0 | cycle, CI run |
 | Active current | 25 uA | 10.4 uA | cycle, typ |
 | Power-down current at 150 C | 1 uA | at most 0.185 uA (fast) | cycle, CI run |
-| Line sensitivity | 0.5 C | 6.18 C (missed) | line, CI run |
+| Line sensitivity | 0.5 C | 6.18 C typ, 5.79 to 6.18 C over the corners (missed) | line, CI run |
 | Core loop phase margin | 45 deg | 88.0 to 94.7 deg | core_loop, CI run |
 | Buffer phase margin | 45 deg | 70.9 to 95.3 deg | buffer_loop, CI run |
 | Start-up after the ramp | 20 us | 0 to 11.8 us | startup, CI run |
