@@ -73,7 +73,7 @@ of the loop current. A sweep with the loop's PBIAS forced shows why the kick mat
 the 8x pair device asks for only 0.91 to 0.93 times the copy current at ss and -40 C at
 every current, so the loop alone has no running state there and the kick holds it up.
 At typ the ratio is 1.01 to 1.03 below 0.1 uA, barely above one, so the loop is nearly
-degenerate in weak inversion. Two changes were tried on a copy of the channel:
+degenerate in weak inversion. Three changes were tried on a copy of the channel:
 
 #. MR at the same length as MD (2u/10u, still K = 2). The ratio rose to 1.2 to 1.4 at
    -40 C and the loop runs alone at every corner, but the loop current rose 25 %, max_ic
@@ -85,8 +85,15 @@ degenerate in weak inversion. Two changes were tried on a copy of the channel:
    but the DC operating point of the cycle bench found the dead loop with the latch set,
    so every cycle figure was lost, and at slow and -40 C the loop crept and missed the
    start-up row.
+#. MR at 2u/10u as in the first change, with four sense copies in the start-up instead
+   of two. The kick then leaks 7 fA at typ and -40 C and under 0.05 % of the loop
+   current at 150 C, start-up takes 0 to 6.2 us at every corner, and the wake at slow and
+   150 C is met (19.7 us). But the sample error at fast and 150 C rose to 0.524 C, over
+   its 0.5 C, the wake there gave no value, the active current at typ rose to 15.2 uA,
+   and the nonlinearity was 5.05 C at typ, 4.04 C at slow and 20.7 C at fast (signoff
+   run of the spec rows on the copy).
 
-Neither went into the design. The kick release is listed as pending.
+None of them went into the design. The kick release is listed as pending.
 
 Slow loop settling
 ------------------
