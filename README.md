@@ -152,6 +152,6 @@ and the layout.
 
 `.ci/run` installs the Debian and Python packages it needs, prints `signoff/pending`
 and calls `make test`. On a clean clone with an empty HOME the whole CI run took 3 min
-40 s of wall time on 8 cores (13 CPU-minutes), of which `signoff run` took about 3.5
+12 s of wall time on 8 cores (11 CPU-minutes), of which `signoff run` took about 3
 minutes, the faults included. It ends in SIGNOFF OPEN while rows stand in
 `signoff/pending`.
