@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from gates_to_spice import NetlistError, bit_indices, bit_name, parse_module, spice_name
+from gates_to_spice import NetlistError, bit_indices, bit_name, pick_module, spice_name
 
 SUPPLIES = ["VDDD", "VSSD"]
 BUFFER = "sg13g2_buf_1"
@@ -50,21 +50,6 @@ def read_subckt_pins(path, name):
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
             return [field for field in fields[2:] if "=" not in field]
     raise NetlistError(f"{path}: no .subckt {name}")
-
-
-def pick_module(netlist_path, top):
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise NetlistError(f"{netlist_path}: no such netlist")
-    modules = parse_module(netlist_path.read_text(), netlist_path)
-    if top is None:
-        if len(modules) != 1:
-            raise NetlistError(f"{netlist_path}: {len(modules)} modules, name the top one")
-        return modules[0]
-    for module in modules:
-        if module.name == top:
-            return module
-    raise NetlistError(f"{netlist_path}: no module {top}")
 
 
 def port_bits(module, path):

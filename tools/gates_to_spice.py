@@ -347,7 +347,8 @@ class Nets:
         self.parent[right_root] = left_root
 
 
-def convert(netlist_path, cell_path, liberty_path, top=None):
+def pick_module(netlist_path, top=None):
+    """The top module of a netlist file: the only one, or the one named top."""
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise NetlistError(f"{netlist_path}: no such netlist")
@@ -355,12 +356,16 @@ def convert(netlist_path, cell_path, liberty_path, top=None):
     if top is None:
         if len(modules) != 1:
             raise NetlistError(f"{netlist_path}: {len(modules)} modules, name the top one")
-        module = modules[0]
-    else:
-        named = [module for module in modules if module.name == top]
-        if not named:
-            raise NetlistError(f"{netlist_path}: no module {top}")
-        module = named[0]
+        return modules[0]
+    for module in modules:
+        if module.name == top:
+            return module
+    raise NetlistError(f"{netlist_path}: no module {top}")
+
+
+def convert(netlist_path, cell_path, liberty_path, top=None):
+    netlist_path = Path(netlist_path)
+    module = pick_module(netlist_path, top)
     cell_pins = read_cell_pins(cell_path)
     pin_directions = read_pin_directions(liberty_path)
 

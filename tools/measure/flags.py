@@ -1,12 +1,10 @@
 """Count latched flag decisions that differ from the expected levels."""
 
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, read_table, run_folder, run_number
 
 HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
@@ -42,19 +40,6 @@ def count_wrong(levels, expected, supplies):
     return wrong
 
 
-def supply_from_environment():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set and no supply column was given")
-    try:
-        supply = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD '{text}' is not a number") from None
-    if not math.isfinite(supply):
-        raise MeasureError(f"SIGNOFF_VDD '{text}' is not finite")
-    return supply
-
-
 def measure(path, expected, column="flag", supply_column=None):
     columns = [column] + ([supply_column] if supply_column else [])
     table = read_table(path, columns=columns, min_rows=1)
@@ -62,7 +47,7 @@ def measure(path, expected, column="flag", supply_column=None):
     if supply_column:
         supplies = table[supply_column]
     else:
-        supplies = [supply_from_environment()] * len(levels)
+        supplies = [run_number("SIGNOFF_VDD")] * len(levels)
     return count_wrong(levels, expected, supplies)
 
 
@@ -79,10 +64,7 @@ def main(argv=None):
         expected = parse_levels(args.expect)
         path = Path(args.table)
         if not path.is_absolute():
-            run_dir = os.environ.get("SIGNOFF_DIR")
-            if not run_dir:
-                raise MeasureError("SIGNOFF_DIR is not set")
-            path = Path(run_dir) / path
+            path = run_folder() / path
         wrong = measure(path, expected, args.column, args.supply_column)
     except MeasureError as error:
         print(f"flags: {error}", file=sys.stderr)

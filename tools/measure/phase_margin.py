@@ -1,13 +1,12 @@
 """Phase margin of a loop gain that ngspice wrote as real and imaginary parts."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tools.measure.wrdata import MeasureError, read_table
+from tools.measure.wrdata import MeasureError, read_table, run_folder
 
 TABLE = "loop_gain.txt"
 COLUMNS = ("frequency", "loop_re", "loop_im")
@@ -51,13 +50,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     name = argv[0] if argv else TABLE
     path = Path(name)
-    if not path.is_absolute():
-        run_folder = os.environ.get("SIGNOFF_DIR")
-        if not run_folder:
-            print("phase_margin: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(run_folder) / path
     try:
+        if not path.is_absolute():
+            path = run_folder() / path
         table = read_table(path, COLUMNS)
         pm_deg, ugf_hz, dc_gain_db = phase_margin(*(table[column] for column in COLUMNS))
     except MeasureError as error:
