@@ -36,16 +36,16 @@ XM8 load_n PD VSSA VSSA sg13_lv_nmos w=0.15u l=4u ng=1 ; matches XM7
 XM9 gain PD VSSA VSSA sg13_lv_nmos w=0.15u l=10u ng=1 ; long, its leakage when hot would starve XM5
 
 * output NOR, low in power-down
-XM10 out_mid PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1
-XM11 OUT gain out_mid VDDA sg13_lv_pmos w=1u l=0.5u ng=1
-XM12 OUT gain VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
-XM13 OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+XM10 out_mid PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ; logic sizes, the NOR only drives OT_RAW
+XM11 OUT gain out_mid VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ; in series with XM10
+XM12 OUT gain VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ; logic size
+XM13 OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ; pulls OUT low in power-down
 
 * flag_b as NOR of FLAG and PD, so the supply path in power-down ends in an off PMOS
-XM14 flag_mid PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1
-XM15 flag_b FLAG flag_mid VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1
-XM16 flag_b FLAG VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
-XM17 flag_b PD VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
+XM14 flag_mid PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ; minimum logic, drives only the two steering gates
+XM15 flag_b FLAG flag_mid VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ; in series with XM14
+XM16 flag_b FLAG VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 ; weak pull-down, long for low leakage when hot
+XM17 flag_b PD VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 ; matches XM16
 
 C_w_tail tail VSSA 5f ; wire load estimate
 C_w_src_p src_p VSSA 5f ; wire load estimate

@@ -7,11 +7,11 @@ XPB PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; diode, carries the 8x br
 XPA NA PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1    ; unit into the 1x branch
 XPC DRIVE PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; unit into the triode gate diode
 XPF1 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; two units for a 0.5 uA follower, so the sink sets it
-XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; second unit of the follower drain
 
 * weak-inversion pair, 1:8
 * IC under 0.1 at every corner; the source lifts below keep the gate off VSSA at 150 C.
-XMB1 NA GATE VS1 VSSA sg13_lv_nmos w=8u l=1u ng=2
+XMB1 NA GATE VS1 VSSA sg13_lv_nmos w=8u l=1u ng=2 ; 1x pair device, IC under 0.1 at every corner
 XMB2 PBIAS GATE R VSSA sg13_lv_nmos w=64u l=1u ng=16  ; 8 times the 1x device, finger for finger
 
 * level shift of the 1x drain
@@ -25,8 +25,8 @@ XMSF FOLLOW VS1 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1   ; follower sink, mirrors
 * Equal diodes under both pair sources and under the triode gate diode, so every
 * source sits at the same voltage and the body effect cancels.
 XMS1 VS1 VS1 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1    ; moderate inversion, lifts the pair off VSSA
-XMS2 VS2 VS2 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1
-XMS3 VS3 VS3 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1
+XMS2 VS2 VS2 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 ; matches XMS1, under the triode resistor
+XMS3 VS3 VS3 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 ; matches XMS1, under the triode gate diode
 
 * triode resistor and its gate drive
 * With K = beta_R / beta_D the drive is Vov = n Ut ln 8 (K + sqrt(K (K - 1))), so the loop

@@ -28,69 +28,69 @@ XMS4 X4 G4 VPTAT VSSA sg13_lv_nmos w=96u l=2u ng=16   ; 8 x MC4
 * A follower from X(k) drives G(k), so MS sits one follower VGS (0.25 to 0.45 V) above
 * its own VGS. A plain diode would leave it at tens of mV at 150 C, out of saturation.
 XMF1 VF X1 G1 VSSA sg13_lv_nmos w=0.5u l=10u ng=1     ; longer than the others, G1 is the lowest gate at 150 C
-XMF2 VF X2 G2 VSSA sg13_lv_nmos w=0.7u l=6u ng=1
-XMF3 VF X3 G3 VSSA sg13_lv_nmos w=0.7u l=6u ng=1
-XMF4 VF X4 G4 VSSA sg13_lv_nmos w=0.7u l=6u ng=1
+XMF2 VF X2 G2 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; low density for a VGS of 0.25 to 0.45 V
+XMF3 VF X3 G3 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; matches XMF2
+XMF4 VF X4 G4 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; matches XMF2
 XMK1 G1 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1      ; follower sinks, 0.25 uA, mirror MKD
-XMK2 G2 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
-XMK3 G3 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
-XMK4 G4 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+XMK2 G2 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
+XMK3 G3 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
+XMK4 G4 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
 XMKD NS NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1      ; moderate inversion, small VDSsat for the low G1
 
 * PMOS copies
-XPU1A P1A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU1B X1 PBIAS P1A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU1A P1A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU1B X1 PBIAS P1A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P1A P1A VSSA 1f
-XPU2A P2A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU2B X1 PBIAS P2A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU2A P2A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU2B X1 PBIAS P2A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P2A P2A VSSA 1f
-XPU3A P3A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU3B X1 PBIAS P3A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU3A P3A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU3B X1 PBIAS P3A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P3A P3A VSSA 1f
-XPU4A P4A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU4B X1 PBIAS P4A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU4A P4A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU4B X1 PBIAS P4A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P4A P4A VSSA 1f
-XPU5A P5A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU5B X1 PBIAS P5A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU5A P5A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU5B X1 PBIAS P5A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P5A P5A VSSA 1f
-XPU6A P6A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU6B X1 PBIAS P6A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU6A P6A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU6B X1 PBIAS P6A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P6A P6A VSSA 1f
-XPU7A P7A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU7B X1 PBIAS P7A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU7A P7A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU7B X1 PBIAS P7A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P7A P7A VSSA 1f
-XPU8A P8A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU8B X1 PBIAS P8A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU8A P8A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU8B X1 PBIAS P8A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P8A P8A VSSA 1f
-XPU9A P9A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU9B X2 PBIAS P9A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU9A P9A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU9B X2 PBIAS P9A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P9A P9A VSSA 1f
-XPU10A P10A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU10B X2 PBIAS P10A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU10A P10A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU10B X2 PBIAS P10A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P10A P10A VSSA 1f
-XPU11A P11A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU11B X2 PBIAS P11A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU11A P11A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU11B X2 PBIAS P11A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P11A P11A VSSA 1f
-XPU12A P12A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU12B X2 PBIAS P12A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU12A P12A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU12B X2 PBIAS P12A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P12A P12A VSSA 1f
-XPU13A P13A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU13B X3 PBIAS P13A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU13A P13A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU13B X3 PBIAS P13A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P13A P13A VSSA 1f
-XPU14A P14A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU14B X3 PBIAS P14A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU14A P14A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU14B X3 PBIAS P14A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P14A P14A VSSA 1f
-XPU15A P15A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU15B X4 PBIAS P15A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU15A P15A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU15B X4 PBIAS P15A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P15A P15A VSSA 1f
-XPU16A P16A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPU16B NS PBIAS P16A VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPU16A P16A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
+XPU16B NS PBIAS P16A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
 CW_P16A P16A VSSA 1f
 * A core unit is two mirror units in series (0.25 uA), so every copy keeps the loop's
 * W and L and the ratios are device counts.
 XPF1 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; follower drains, 1.5 uA against 1 uA of sinks
-XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPF3 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
+XPF3 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
 
 * leakage-compensation dummies
 * Drain and source on the node, gate and bulk on VSSA, so only junction current flows.

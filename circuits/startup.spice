@@ -3,8 +3,8 @@
 
 * loop-current sense
 * Two copies outrun the sink once the loop runs, so KG rises to VDDA and the kick stops.
-XPS1 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
-XPS2 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
+XPS1 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
+XPS2 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
 * The kick is released at about half the running loop current. Released earlier, the
 * loop crept up to its operating point over some 50 us.
 XNS KG PDB VSSA VSSA sg13_lv_nmos w=0.15u l=40u ng=1   ; pull-down, 0.5 to 0.6 uA against two copies

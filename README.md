@@ -48,7 +48,7 @@ ends.
 | One cycle at typ, sample error | 0.5 C | 0.048 C | cycle, `make typ` |
 | Sample error at every corner | 0.5 C | at most 0.42 C (fast, 150 C) | cycle, CI run |
 | Flag decisions | 0 wrong | 0 | cycle, CI run |
-| Active current | 25 uA | 10.4 uA | cycle, typ |
+| Active current | 25 uA | 10.4 uA | cycle at typ, CI run |
 | Power-down current at 150 C | 1 uA | at most 0.185 uA (fast) | cycle, CI run |
 | Line sensitivity | 0.5 C | 6.18 C typ, 5.79 to 6.18 C over the corners (missed) | line, CI run |
 | Core loop phase margin | 45 deg | 88.0 to 94.7 deg | core_loop, CI run |
