@@ -1,6 +1,14 @@
-"""Figures of the cycle bench: wake-up, sample error, flag decisions and supply current."""
+"""Figures of the cycle bench: wake-up, sample error, flag decisions and supply current.
 
+The run folder holds the channel's DC sweep (cycle_dc.txt), the transient (cycle_tran.txt)
+and the transient's operating point (cycle_ref.txt), written by tools/cycle_bench.py. Volts
+become C with the slope fitted to that run's own sweep, and the transient's thresholds must
+be the ones that slope gives.
+"""
+
+import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,10 +20,19 @@ SLEEP_DELAY = 20e-6
 AVERAGE_WINDOW = 1e-6
 SAMPLE_EDGE = 0.05
 
-# The bench has one analysis, a transient, so it can't fit a slope. We convert with
-# 0.80 mV/K, under the fitted slope of every corner, so the C figures are upper bounds.
-CONVERSION_SLOPE = 0.80e-3
 EDGE_GUARD = 0.1e-6
+
+# The slope comes from the channel's own DC sweep over the whole range, PD low.
+SWEEP_TABLE = "cycle_dc.txt"
+SWEEP_SPAN_C = (-40.0, 150.0)
+SWEEP_GUARD_C = 1e-6
+
+# The thresholds sit 3 C of the slope plus the comparator's 2 mV hysteresis either side of
+# the DC VPTAT. The transient's low threshold at its operating point must be within 10 uV of
+# that, so a run whose thresholds came from another slope gives no figure.
+THRESHOLD_C = 3.0
+HYSTERESIS = 2e-3
+THRESHOLD_TOLERANCE = 10e-6
 
 # NumPy 2 renamed trapz
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
@@ -32,6 +49,45 @@ def _level_at(time, value, at):
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{at:g} s lies outside the transient")
     return float(np.interp(at, time, value))
+
+
+def threshold_margin(slope):
+    """Distance of each threshold from the DC VPTAT (V) for a slope in V/K."""
+    return THRESHOLD_C * slope + HYSTERESIS
+
+
+def read_sweep(folder):
+    """The DC sweep table of a run folder."""
+    return read_table(Path(folder) / SWEEP_TABLE, ["temp-sweep", "vptat"], min_rows=3)
+
+
+def sweep_slope(sweep, temp_c=None):
+    """Least-squares slope (V/K) of VPTAT over a sweep that covers -40 to 150 C.
+
+    With temp_c, the sweep's VPTAT there must also be that of a running core.
+    """
+    temps = np.asarray(sweep["temp-sweep"], dtype=float)
+    vptat = np.asarray(sweep["vptat"], dtype=float)
+    if temps.size < 3 or temps.shape != vptat.shape:
+        raise MeasureError("the DC sweep needs three or more temperatures, each with its VPTAT")
+    if np.any(np.diff(temps) <= 0):
+        raise MeasureError("the DC sweep's temperatures do not rise from row to row")
+    low, high = SWEEP_SPAN_C
+    if temps[0] > low + SWEEP_GUARD_C or temps[-1] < high - SWEEP_GUARD_C:
+        raise MeasureError(f"the DC sweep covers {temps[0]:g} to {temps[-1]:g} C, not {low:g} to {high:g} C")
+    if temp_c is not None:
+        ptat.check_alive(float(np.interp(temp_c, temps, vptat)), temp_c, "VPTAT of the DC sweep")
+    slope, _ = ptat.fit_line(temps, vptat)
+    return slope
+
+
+def check_thresholds(reference, slope):
+    """Raise unless the transient's low threshold sits the slope's margin under its DC VPTAT."""
+    wanted = threshold_margin(slope)
+    used = reference["vptat_dc"][0] - reference["vth_low"][0]
+    if not abs(used - wanted) <= THRESHOLD_TOLERANCE:
+        raise MeasureError(f"the low threshold sits {used * 1e3:.4f} mV under the DC VPTAT, not the "
+                           f"{wanted * 1e3:.4f} mV of the slope {slope * 1e3:.4f} mV/K")
 
 
 def conversions(time, pd, sample, supply, starts):
@@ -55,11 +111,15 @@ def conversions(time, pd, sample, supply, starts):
     return edges
 
 
-def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERSION_SLOPE, misses=None):
-    """Figures of the run. A wake that never settles leaves wake_us out, with its reason in misses."""
+def figures(reference, tran, slope, supply, temp_c, starts=(3e-6, 40e-6), misses=None):
+    """Figures of the run, in C of slope (V/K). A wake that never settles leaves wake_us out,
+    with its reason in misses."""
+    if not (math.isfinite(slope) and slope > 0):
+        raise MeasureError(f"slope {slope} V/K is not a positive number")
     vptat_dc = reference["vptat_dc"][0]
     vout_dc = reference["vout_dc"][0]
     ptat.check_alive(vptat_dc, temp_c)
+    check_thresholds(reference, slope)
 
     time = np.asarray(tran["time"])
     edges = conversions(time, np.asarray(tran["pd"]), np.asarray(tran["sample"]), supply, starts)
@@ -101,6 +161,7 @@ def figures(reference, tran, supply, temp_c, starts=(3e-6, 40e-6), slope=CONVERS
         "flag_error": flag_error,
         "active_ua": abs(active) * 1e6,
         "sleep_ua": abs(sleep) * 1e6,
+        "slope_mv_per_k": slope * 1e3,
     }
     return {name: value for name, value in result.items() if value is not None}
 
@@ -110,12 +171,13 @@ def main():
         folder = run_folder()
         temp_c = run_number("SIGNOFF_TEMP")
         supply = run_number("SIGNOFF_VDD")
-        reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc"], min_rows=1)
+        slope = sweep_slope(read_sweep(folder), temp_c)
+        reference = read_table(folder / "cycle_ref.txt", ["vptat_dc", "vout_dc", "vth_low"], min_rows=1)
         tran = read_table(folder / "cycle_tran.txt",
                           ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "vptat", "idda"],
                           min_rows=100)
         misses = []
-        result = figures(reference, tran, supply, temp_c, misses=misses)
+        result = figures(reference, tran, slope, supply, temp_c, misses=misses)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1

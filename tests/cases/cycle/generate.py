@@ -10,11 +10,14 @@ HERE = Path(__file__).resolve().parent
 SUPPLY = 1.2
 VPTAT_DC = 0.2790
 VOUT_DC = 0.2778
-MARGIN = 3 * 0.80e-3 + 2e-3
-BAND = 0.5 * 0.80e-3
+SLOPE = 0.80e-3
+TEMP = 27.0
 STOP_US = 86.5
 GRID_US = 0.5
 COLUMNS = ["time", "pd", "sample", "ready", "ot_flag", "vout", "cap", "vptat", "idda"]
+SWEEP_COLUMNS = ["temp-sweep", "vptat"]
+SWEEP_SPAN = (-40.0, 150.0)
+SWEEP_STEP = 5.0
 
 # PD fall, SAMPLE rise at 5 %, SAMPLE fall at 95 %, PD rise, in us
 TIMES = ((4.0, 24.0, 25.0, 26.0), (41.0, 61.0, 62.0, 63.0))
@@ -47,6 +50,40 @@ class Case:
     stop_us: float = STOP_US
     transient_vptat: float = None
     transient_vout: float = None
+    # The DC sweep's least-squares slope (V/K), and that of the thresholds if they differ
+    slope: float = SLOPE
+    threshold_slope: float = None
+    # Peak of a cubic bow in the sweep that leaves its least-squares line alone (V), the sweep's
+    # span (C), and VPTAT of the whole sweep where the core is dead in it (V)
+    bow: float = 0.0
+    sweep_span: tuple = SWEEP_SPAN
+    sweep_vptat: float = None
+
+
+def band(case):
+    """Half a C of the case's slope, the wake band."""
+    return 0.5 * case.slope
+
+
+def margin(case):
+    """3 C of the thresholds' slope plus the 2 mV hysteresis."""
+    return 3 * (case.threshold_slope or case.slope) + 2e-3
+
+
+def sweep(case):
+    """Temperatures and VPTAT of the DC sweep: the case's line through VPTAT_DC at 27 C, plus its bow.
+
+    The bow is the part of a cube that is orthogonal to a line over the whole sweep, so the
+    least-squares slope stays the case's while the slope between the ends or over a part does not.
+    """
+    low, high = case.sweep_span
+    temps = np.arange(low, high + SWEEP_STEP / 2, SWEEP_STEP)
+    middle = (temps - temps.mean()) / (high - low)
+    cube = middle ** 3 - middle * np.sum(middle ** 4) / np.sum(middle ** 2)
+    vptat = case.vptat_dc + case.slope * (temps - TEMP) + case.bow * cube / np.max(np.abs(cube))
+    if case.sweep_vptat is not None:
+        vptat = np.full(temps.size, case.sweep_vptat) + 1e-6 * temps
+    return temps, vptat
 
 
 def waveforms(case):
@@ -70,7 +107,7 @@ def waveforms(case):
     for index, (conversion, (wake, sample_on, sample_off, sleep)) in enumerate(
             zip((case.first, case.second), TIMES)):
         final = case.vout_dc + conversion.vout_offset
-        overshoot = final + (10 if conversion.from_above else -10) * BAND
+        overshoot = final + (10 if conversion.from_above else -10) * band(case)
 
         # power-down release, with IDDA flat only from 3 to 0.5 us before SAMPLE
         add("pd", (wake - 0.01, SUPPLY), (wake + 0.01, 0), (sleep - 0.01, 0), (sleep + 0.01, SUPPLY))
@@ -141,7 +178,7 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def write(name, case, drop=()):
+def write(name, case, drop=(), drop_sweep=()):
     folder = HERE / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -151,9 +188,14 @@ def write(name, case, drop=()):
     (folder / "cycle_tran.txt").write_text(table(names, zip(*(columns[column] for column in names))))
 
     # ngspice takes the first vector as the scale, so vptat_dc is written twice
-    reference = {"vptat_dc": case.vptat_dc, "vout_dc": case.vout_dc, "vth_low": case.vptat_dc - MARGIN}
+    reference = {"vptat_dc": case.vptat_dc, "vout_dc": case.vout_dc, "vth_low": case.vptat_dc - margin(case)}
     names = ["vptat_dc"] + [column for column in reference if column not in drop]
     (folder / "cycle_ref.txt").write_text(table(names, [[reference[column] for column in names]]))
+
+    temps, vptat = sweep(case)
+    columns = {"temp-sweep": temps, "vptat": vptat}
+    names = [column for column in SWEEP_COLUMNS if column not in drop_sweep]
+    (folder / "cycle_dc.txt").write_text(table(names, zip(*(columns[column] for column in names))))
     return folder
 
 
@@ -164,9 +206,10 @@ NOMINAL = Case(first=Conversion(entry_us=6.5, from_above=False, cap_error=-0.6e-
 write("nominal", NOMINAL)
 
 # both figures worst in the second conversion, with the signs and approaches reversed
-write("second_worse", Case(first=Conversion(entry_us=3.75, from_above=True, cap_error=0.4e-3, flag=SUPPLY),
-                           second=Conversion(entry_us=8.6, from_above=False, cap_error=-1.0e-3, flag=0.0),
-                           active=9.0e-6, sleep=0.42e-6))
+SECOND_WORSE = Case(first=Conversion(entry_us=3.75, from_above=True, cap_error=0.4e-3, flag=SUPPLY),
+                    second=Conversion(entry_us=8.6, from_above=False, cap_error=-1.0e-3, flag=0.0),
+                    active=9.0e-6, sleep=0.42e-6)
+write("second_worse", SECOND_WORSE)
 
 # flag decisions
 write("flag_first_wrong", replace(NOMINAL, first=replace(NOMINAL.first, flag=0.0)))
@@ -205,3 +248,25 @@ garbled = write("garbled", NOMINAL) / "cycle_tran.txt"
 lines = garbled.read_text().splitlines()
 lines[40] = lines[40].replace("e-0", "e-0.", 1)
 garbled.write_text("\n".join(lines) + "\n")
+
+# A sweep of 0.95 mV/K with a 2 mV bow, so 0.80 mV/K, the slope between the ends or that of a
+# part of the sweep gives other figures; VOUT enters the band of 0.475 mV as in nominal.
+STEEP = replace(NOMINAL, slope=0.95e-3, bow=2e-3)
+write("steep_slope", STEEP)
+# 0.70 mV/K, with second_worse's conversions
+write("shallow_slope", replace(SECOND_WORSE, slope=0.70e-3, bow=-1.5e-3))
+
+# the transient's thresholds came from 0.80 mV/K, but the run's sweep gives 0.95 mV/K
+write("stale_thresholds", replace(STEEP, threshold_slope=SLOPE))
+
+# broken sweeps
+(write("no_sweep", STEEP) / "cycle_dc.txt").unlink()
+garbled = write("garbled_sweep", STEEP) / "cycle_dc.txt"
+lines = garbled.read_text().splitlines()
+lines[10] = lines[10].replace("e-0", "e-0x", 1)
+garbled.write_text("\n".join(lines) + "\n")
+write("sweep_no_vptat", STEEP, drop_sweep=("vptat",))
+write("sweep_to_100", replace(STEEP, sweep_span=(-40.0, 100.0)))
+write("sweep_from_m20", replace(STEEP, sweep_span=(-20.0, 150.0)))
+# the core is dead all through the sweep, though the transient's operating point found it running
+write("dead_sweep", replace(STEEP, sweep_vptat=2.0e-3))

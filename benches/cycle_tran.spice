@@ -1,13 +1,12 @@
-* cycle: two wake-sample-sleep conversions of the channel under its controller
+* cycle_tran: two wake-sample-sleep conversions of the channel under its controller
 
 .include adc_load.spice
 .include circuits/therm_channel.spice
 .include build/ctrl/therm_ctrl_cosim.spice
 
-* The thresholds sit 3 C plus the 2 mV hysteresis either side of the DC VPTAT. A transient
-* can't fit a slope, so we take 0.80 mV/K, under every corner's fitted slope, and the
-* thresholds are never further out than that.
-.param margin={3*0.80m + 2m}
+* The thresholds sit 3 C plus the 2 mV hysteresis either side of the DC VPTAT. tools/cycle_bench.py
+* runs benches/cycle_dc.spice first, fits the slope of that sweep and sets the parameter margin
+* (3 C of that slope plus 2 mV) ahead of this deck. Without it the deck does not run.
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -48,7 +47,7 @@ XLOAD 0 VOUT SAMPLE RESET CAP adc_load
 
 * DC reference
 * Icarus runs once in an ngspice process, and XSPICE complains in every later analysis,
-* so the transient is the only one. Its operating point is taken with PD held low by SFORCE, and SHOLD keeps
+* so the transient is the only analysis of this process (the DC sweep runs in another). Its operating point is taken with PD held low by SFORCE, and SHOLD keeps
 * that VPTAT on CREF for the thresholds. Both switches open before the first edge.
 VHOLD HOLD_CTL 0 PWL(0 1 50n 1 60n 0)
 SHOLD VPTAT REF HOLD_CTL 0 bench_switch
