@@ -1,4 +1,4 @@
-"""Figures of the tempsweep benches: nonlinearity, pair headroom and inversion level."""
+"""Figures of the tempsweep benches: nonlinearity, rise and fall, pair headroom and inversion level."""
 
 import argparse
 import os
@@ -24,6 +24,8 @@ SPECIFIC_CURRENT = {
 SPECIFIC_TEMPS = (-40.0, 27.0, 150.0)
 
 SATURATED = ("ms1", "ms2", "ms3", "ms4", "mb1", "mb2")
+CORE_SATURATED = ("ms1", "ms2", "ms3", "ms4")
+VDS_POINTS = (("m40", -40.0), ("27", 27.0), ("150", 150.0))
 PAIRS = ("mc1", "ms1", "mc2", "ms2", "mc3", "ms3", "mc4", "ms4", "mb1", "mb2")
 SOURCES = {"mc": "circuits/ptat_core.spice", "ms": "circuits/ptat_core.spice",
            "mb": "circuits/ptat_bias.spice"}
@@ -71,9 +73,19 @@ def inversion_coefficient(drain_current, vds, temp_c, process, w_over_l):
     return forward / (specific_current(process, temp_c) * w_over_l)
 
 
+def bow(temp_c, volts):
+    """Worst distance of a voltage from its own least-squares line over temperature."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    slope, intercept = np.polyfit(temp_c, volts, 1)
+    return float(np.max(np.abs(volts - (slope * temp_c + intercept))))
+
+
 def figures(table, temp_c, process, root=ROOT):
     temps = np.asarray(table["temp-sweep"], dtype=float)
     vptat = np.asarray(table["vptat"], dtype=float)
+    if np.any(np.diff(temps) <= 0):
+        raise MeasureError("the temperature does not rise from point to point")
     if temps[0] > -40 or temps[-1] < 150:
         raise MeasureError(f"sweep covers {temps[0]:g} to {temps[-1]:g} C, not -40 to 150 C")
     ptat.check_alive(float(np.interp(temp_c, temps, vptat)), temp_c)
@@ -88,6 +100,18 @@ def figures(table, temp_c, process, root=ROOT):
         float(np.max(inversion_coefficient(table[f"id_{name}"], table[f"vds_{name}"], temps, process,
                                            width_over_length(name, root))))
         for name in PAIRS)
+
+    # rise and fall about 25 C
+    cold, room, hot = (float(np.interp(point, temps, vptat)) for point in (-40.0, 25.0, 150.0))
+    result["rise_mv"] = (hot - room) * 1e3
+    result["fall_mv"] = (room - cold) * 1e3
+
+    # core saturated devices
+    for name in CORE_SATURATED:
+        vds = np.asarray(table[f"vds_{name}"], dtype=float)
+        for label, point in VDS_POINTS:
+            result[f"vds_{name}_{label}_mv"] = float(np.interp(point, temps, vds)) * 1e3
+    result["ms_vds_bow_mv"] = max(bow(temps, table[f"vds_{name}"]) for name in CORE_SATURATED) * 1e3
     return result
 
 

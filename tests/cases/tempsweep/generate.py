@@ -2,7 +2,8 @@
 
 Every device sits at IC 0.1 with 0.4 V (saturated) or 0.07 V (conducting) of VDS,
 except for the worst points named below. VPTAT is 0.93 mV/K times T plus a bow of
-0.8 C, so the nonlinearity is known too.
+0.8 C, so the nonlinearity is known too. The ms_bows cases give VPTAT a known rise
+and fall instead, and each MS device a VDS with its own tilt and bow.
 """
 
 from pathlib import Path
@@ -44,6 +45,21 @@ def table(temps, worst):
     return columns
 
 
+def bowed_table(temps, bows):
+    """VPTAT with 0.8, 0.85 and 0.9 mV/K below -10 C, up to 60 C and above, through
+    0.25 V at 25 C; MS VDS of 0.4 V with a tilt of 0.1 mV/K per cell number and the
+    given bows (V) at the ends of the sweep."""
+    columns = table(temps, {})
+    columns["vptat"] = (0.25 + 0.85e-3 * (temps - 25) - 0.05e-3 * np.minimum(temps + 10, 0)
+                        + 0.05e-3 * np.maximum(temps - 60, 0))
+    for cell, device_bow in enumerate(bows, start=1):
+        device = f"ms{cell}"
+        vds = 0.4 + 0.1e-3 * cell * (temps - 55) + device_bow * (temps - 55) ** 2 / WORST_SQUARE
+        columns[f"vds_{device}"] = vds
+        columns[f"id_{device}"] = drain_current(np.full(temps.size, 0.1), vds, temps, device)
+    return columns
+
+
 def write(name, columns, leave_out=()):
     names = [key for key in columns if key not in leave_out]
     rows = [" ".join(f"{columns[key][index]:.12e}" for key in names) for index in range(len(columns["temp-sweep"]))]
@@ -63,6 +79,12 @@ write("worst_last.txt", table(TEMPS, {("ms1", 0): (0.08, 0.1), ("mc1", 0): (0.07
 
 write("no_id_mb2.txt", table(TEMPS, {}), leave_out=("id_mb2",))
 write("stops_at_100.txt", table(np.arange(-40, 100 + 1e-9, 5.0), {}))
+write("starts_at_m30.txt", table(np.arange(-30, 150 + 1e-9, 5.0), {}))
+
+# largest VDS bow on MS1 (1.5 mV), then on MS4 (-1.5 mV, a sag that only counts by size)
+write("ms_bows_first.txt", bowed_table(TEMPS, (1.5e-3, -0.6e-3, 0.4e-3, 1.0e-3)))
+write("ms_bows_last.txt", bowed_table(TEMPS, (1.0e-3, 0.4e-3, -0.6e-3, -1.5e-3)))
+write("no_vds_ms3.txt", bowed_table(TEMPS, (1.5e-3, -0.6e-3, 0.4e-3, 1.0e-3)), leave_out=("vds_ms3",))
 
 # a field that is not a number, and a last row cut off halfway
 lines = (HERE / "worst_first.txt").read_text().splitlines()
