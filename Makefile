@@ -9,6 +9,8 @@ CORNER ?= typ
 all: build
 
 include mk/controller.mk
+include mk/kit_rules.mk
+include mk/layout.mk
 
 build: core ctrl ctrl-cosim
 
@@ -40,7 +42,7 @@ signoff: build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: build unit signoff
+test: build unit kit-rules signoff
 
 clean:
 	rm -rf build
