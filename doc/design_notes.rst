@@ -4,7 +4,7 @@ Design notes
 These notes keep each design failure we met while making the first cut of the
 channel, with its cause and the fix. Figures come from schematic runs of
 ``signoff sim signoff/therm.toml BENCH --corner CORNER`` unless a note says otherwise.
-Nothing here is from an extracted layout yet.
+Only the note on the core layout has figures from an extracted layout.
 
 Core slope too high at L = 1 um
 -------------------------------
@@ -185,13 +185,15 @@ One analysis per cycle run
 
 Icarus runs once in an ngspice process. After the first analysis the co-simulation
 reports a port count of zero and XSPICE prints a message in every later analysis, which
-voids the run. The cycle bench is therefore one transient. Its DC reference is the
-transient's own operating point, taken with PD held low by a bench switch that opens
-at 0.1 us, and a second switch keeps that VPTAT on a capacitor for the thresholds. The
-bench cannot fit a slope, so it converts with 0.80 mV/K, which lies under the fitted
-slope of every corner (0.846, 0.827 and 0.801 mV/K from tempsweep at typ, slow and
-fast). Its C figures are then upper bounds. This differs from the specification's
-conversion by each corner's fitted slope and is listed as pending.
+voids the run. The first cut's cycle deck was therefore one transient and converted
+volts to C with a fixed 0.80 mV/K. The cycle bench is now a command bench
+(`tools/cycle_bench.py`) that runs two ngspice processes in its run folder. The first is
+the channel's DC sweep from -40 to 150 C without the controller, which gives the slope.
+The second is the transient, whose flag thresholds take 3 C of that slope plus the
+hysteresis. The transient's DC reference is still its own operating point, taken with
+PD held low by a bench switch that opens at 0.1 us. The fitted slopes are 0.846, 0.827 and
+0.801 mV/K at typ, slow and fast, the same as tempsweep's, and the sample errors in volts
+are unchanged to 0.5 uV (cycle at each corner).
 
 SAMPLE edge in the wake window
 ------------------------------
@@ -202,3 +204,145 @@ crosses any level, about 1 mV, and the window ended on that edge. The wake windo
 closes 0.1 us before SAMPLE starts to rise, and the sample is read where SAMPLE begins
 to fall (95 % of the supply), before the switch injects its channel charge into the
 capacitor.
+
+Bottom cell at ff and 150 C
+---------------------------
+
+We compared the three ways out of the hot-end problem before touching the chain. A
+DC sweep of one lv nMOS (W 10 um, L 2 um, source and bulk on VSSA, VDS 0.1 V) at ff and
+150 C gives IC 0.10 at VGS = 0 and IC 0.58 at VGS = 0.1 V. At tt and 150 C, VGS = 0.1 V
+gives IC 0.34. The gate does not depend on the supply, so 1.08 V and 1.32 V are the same
+case here.
+
+#. Active drive. With MC1's source on VSSA and IC under 0.1, G1 must sit at or below
+   0 V at ff and 150 C, so no pull-down to VSSA can hold it there, and a drive only
+   works with MC1 above IC 0.1. We did not build it.
+#. Cell 1 at a higher inversion level. G1 needs IC of about 0.6 to reach 0.1 V, six
+   times the inversion limit of the pair devices. We set it aside for that reason.
+#. Lift. The stack stands on a triode device gated by the loop's DRIVE. We tried it on
+   a copy of the channel, see the next note.
+
+So only the lift keeps every pair device in weak inversion. The loop's own pair has the
+same problem and needs a lift of its own.
+
+Held VDS and a triode lift (attempt, not kept)
+----------------------------------------------
+
+We first tried the core with ideal current sources and an ideal cascode, an E source
+that holds each MS at a fixed VDS. This run showed that barrier lowering alone makes the
+bow (tt, currents rising as T^0.5):
+
+* MS VDS set by the follower, as in the first cut: 6.8 C.
+* Constant 0.2 V: 0.25 C.
+* Constant 0.4 V: 0.52 C.
+* 6 Ut: 0.73 C.
+* 0.25 V falling 1 mV/K: 4.3 C.
+
+Making the saturated devices four times longer took 6.8 C only to 6.0 C. So we built the
+cascodes on a copy of the channel:
+
+* Each MS gets an nMOS cascode a quarter of its width. Its gate B(k) comes from a second,
+  wide, weak-inversion follower off the cascode's drain, and G(k) from a long
+  strong-inversion follower, so B(k) - G(k) sets the VDS.
+* MS1's cascode takes B2, because G1's sink goes into triode at 150 C.
+* The stack stands on a 16.8u/20u triode device on DRIVE.
+* In the loop, both pair sources stand on triode devices (1.6u/20u and 1.1u/20u), with
+  the strong-inversion diode (0.9u/20u) also on VSSA.
+* The pair drains are cascoded from a diode on VSSA.
+* The loop's PMOS unit goes to 2u/12u.
+* The power-down PMOS goes to 1u/1u, because the 0.13u switch leaked into PBIAS at ff and
+  150 C and the loop current collapsed above 120 C.
+* A third kick goes into the cascode gate.
+
+Runs on the copy, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - nonlinearity_c (tempsweep)
+     - 0.23
+     - 0.44
+     - 3.10
+   * - slope, mV/K
+     - 1.158
+     - 1.117
+     - 1.113
+   * - min_vds_ut
+     - 6.39
+     - 6.00
+     - 5.98
+   * - max_ic
+     - 0.054
+     - 0.054
+     - 0.049
+
+Further runs on the copy, schematic:
+
+* line_c at typ: 2.57 C. The loop alone moved 2.9 % over the supply (DC sweep of the bias
+  block at typ).
+* core_loop phase margin at typ: 38 degrees at -40 C and 53 degrees at 150 C. A Miller
+  capacitor of 11u x 11u raised the first only to 40 degrees.
+* startup at typ: 6.3 us at -40 C. At 150 C VPTAT was still 15 mV from final at 140 us.
+
+The copy was not kept, because its VPTAT is about 1.2 times 0.93 mV/K times T: 0.360 V at
+27 C against 0.279 V. That is outside the 25 % window in which every bench prints figures
+(cycle at typ, and startup at fast and -40 C gave no value). Two things raise it:
+
+* The lift adds about 2 Ut.
+* The held VDS removes the falling barrier-lowering share that had kept the first cut's
+  slope down, so the cells give about 0.98 mV/K against 0.88 on paper.
+
+Each cell's step is at least Ut ln 9 at 8:1, so the ratios can't bring it back. Lowering
+the lift (25u and 34u) brought the ratio under 1.2 but put fast at 14 and 53 C. A
+narrower B follower made typ 3.1 C. The next step is a lift that does not add to VPTAT,
+or a lower share of barrier lowering in the cells, before the loop's stability and the
+hot start-up are tuned. The circuits in `circuits/` are still the first cut's.
+
+Buffer offset drift over mismatch
+---------------------------------
+
+The buffer's offset (VOUT - VPTAT into the ADC load with the sample switch on) is under
+10 uV at every corner without mismatch, and it drifts by under 40 uV from -40 to 150 C
+(buffer_offset at typ, slow and fast). Over 30 mismatch samples at typ the offset at 25 C
+has a sigma of 2.19 mV, which the one-point trim removes. The drift does not go away
+with the trim. Its mean is 0.33 mV and the worst sample gives 0.94 mV at typ, 0.83 mV at
+slow and 1.00 mV at fast. The error budget gives the buffer 0.2 C, about 0.16 mV. A
+sample's drift goes partly with its offset at 25 C (correlation -0.6 to -0.75), so the
+input pair's mismatch is the first place to look. Open and pending.
+
+Wide-line spacing in the kit's DRC deck
+---------------------------------------
+
+The kit's KLayout deck reported no M1.e, Mn.e, Mn.f or TM2.bR error between parallel
+wide lines on our own test cases. These cases are 0.20 um of Metal1, 0.5 um between 12 um
+Metal3 lines and 4 um of TopMetal2, where `tools/kit_rules.py` finds one error each. The
+deck checks the metal against its own wide part with shielding on, so the edges of the
+wide lines shield every gap. The same check run transparent gave 2 errors. Its LU.b
+check also flags only N+ areas that lie wholly beyond 20 um of a tie, so an N+ strip
+that reaches 29 um passes it. `make kit-rules` therefore runs beside the kit's deck on
+every drawn block.
+
+Core layout
+-----------
+
+Magic's IHP generator names a cell by a hash that keeps only its last parameters, so a
+2u/2u sink and a 6u/2u two-finger dummy got the same name and were drawn into one cell.
+The layout script now names each generator cell by its model, W, L and finger count.
+
+With gate vias and full-height source and drain vias, the generator leaves 0.15 um of
+Metal2 between them (M2.b). We draw the drain and source vias on the bottom fifth of each
+strip and our own gate via above the poly contact. Under 0.5 um of finger width the
+generator also puts the gate contact's Metal1 too near the strips (M1.b), so those
+devices get a larger gate-to-contact distance.
+
+The edge dummies of the pair rows sit on their own diffusion, tied to VSSA. A dummy
+finger on the end strip would add junction to a core node, or a leaking off channel.
+
+Magic puts one lump of each compensated node's diffusion on one of its dummies, so the
+extracted netlist holds 2981 um^2 of n+ junction against 1505 um^2 drawn. At today's
+currents this moves the fast nonlinearity from 33.94 to 33.97 C (core_alone_tempsweep,
+extracted). Open and pending.

@@ -123,3 +123,56 @@ schematics. Figures name the bench and corner that made them.
        figures judged one run at a time.
      - A test of the model with samples of both signs and a known sigma
      - Not built yet. The rule stands in the pending description of the model.
+   * - RV-1
+     - An active drive on cell 1 works in deep triode at ff and 150 C, so its local loop
+       is about 400 times slower there than at ss and -40 C.
+     - high
+     - The active drive, a lift and a higher inversion level for cell 1 are compared on
+       one cell before the chain changes. A kept drive needs 45 degrees at ss and -40 C
+       and a time constant under 1 us at ff and 150 C.
+     - Device sweep at ff and 150 C, and the copy of the channel in Design notes,
+       Bottom cell at ff and 150 C
+     - Open. The comparison ruled out the drive and the higher inversion level, because
+       G1 must sit at or below 0 V for IC under 0.1. The lift was built on a copy and
+       met min_vds_ut and max_ic at every corner, but it raised VPTAT out of the
+       benches' 25 % window, so it was not kept. No cell is driven or lifted, so there
+       is no local loop-gain figure.
+   * - RV-2
+     - Barrier lowering, not MS1's headroom, makes most of the bow at typ and slow.
+     - high
+     - Each saturated device's VDS is held flat over temperature, or the saturated
+       devices alone are lengthened. The bow budget is 0.2 mV per cell.
+     - tempsweep prints every MS's VDS at -40, 27 and 150 C (vds_ms1_m40_mv and so on),
+       and ms_vds_bow_mv
+     - Confirmed. With ideal current sources, an ideal held VDS of 0.2 V gave 0.25 C at
+       tt, against 6.8 C with the follower's VDS, and four-times-longer MS devices gave
+       6.0 C. Real cascodes on a copy gave 0.23, 0.44 and 3.10 C at typ, slow and fast.
+       Not kept, for the slope reason of RV-1. The first cut's circuits stand, and the
+       nonlinearity stays pending.
+   * - RV-3
+     - A 3 % loop-current bound uses the whole line budget before the copies and
+       followers.
+     - medium
+     - The loop current moves 1.5 % or less over the supply, and the copy and follower
+       terms are budgeted.
+     - line at typ, slow and fast
+     - Open. Cascoded pair drains and 2u/12u PMOS units brought the loop current's move
+       from 47 % to 2.9 % (DC sweep of the bias block at typ, on a copy), but not under
+       1.5 %. Not kept with the rest of the copy. line_c stays 6.18 C at typ.
+   * - RV-4
+     - The slope spread was blamed on the PMOS copies, which can only shift a step by a
+       constant.
+     - high
+     - Mismatch is switched off one device group at a time. rise_mv and fall_mv are
+       held at a sigma of 0.67 mV over 30 samples at each corner.
+     - tempsweep rise_mv and fall_mv with 30 samples
+     - Not run yet. tempsweep prints rise_mv and fall_mv. The project rows and the
+       group-by-group runs are pending.
+   * - RV-5
+     - The crossing list named ff at 1.08 V and -40 C, while the hardest case is ff at
+       1.08 V and 150 C.
+     - medium
+     - The crossings are ff at 1.08 V and 150 C, ss at 150 C, sf, fs, and passives
+       against transistors.
+     - Crossings document
+     - Not run yet. Pending.
