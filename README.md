@@ -176,7 +176,7 @@ and the layout.
 ## Continuous integration
 
 `.ci/run` installs the Debian and Python packages it needs, prints `signoff/pending`
-and calls `make test`. On a clean clone with an empty HOME the whole CI run took 3 min
-12 s of wall time on 8 cores (11 CPU-minutes), of which `signoff run` took about 3
-minutes, the faults included. It ends in SIGNOFF OPEN while rows stand in
-`signoff/pending`.
+and calls `make test`, which draws the core, runs the unit tests and `make kit-rules`,
+and signs off `signoff/ptat_core.toml` and `signoff/therm.toml`. On a clean clone with an
+empty HOME the whole CI run took 3 min 10 s of wall time on 8 cores, the faults included.
+Both configurations end in SIGNOFF OPEN while rows stand in `signoff/pending`.
