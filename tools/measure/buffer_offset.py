@@ -15,10 +15,7 @@ TRIM_TEMP = 25.0
 def figures(table):
     temps = np.asarray(table["temp-sweep"], dtype=float)
     offset = np.asarray(table["offset"], dtype=float)
-    if np.any(np.diff(temps) <= 0):
-        raise MeasureError("the temperature does not rise from point to point")
-    if temps[0] > TEMP_RANGE[0] or temps[-1] < TEMP_RANGE[1]:
-        raise MeasureError(f"sweep covers {temps[0]:g} to {temps[-1]:g} C, not -40 to 150 C")
+    ptat.check_span(temps, *TEMP_RANGE)
 
     # A failed operating point replaced by a transient one leaves a dead core at that point.
     for temp_c, vptat in zip(temps, table["vptat"]):

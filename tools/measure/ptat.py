@@ -32,6 +32,15 @@ def nonlinearity_c(temp_c, volts):
     return float(np.max(np.abs(residual)) / slope)
 
 
+def check_span(temp_c, low=-40.0, high=150.0):
+    """Raise unless a sweep's temperatures rise from point to point and cover low to high."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    if np.any(np.diff(temp_c) <= 0):
+        raise MeasureError("the temperature does not rise from point to point")
+    if temp_c[0] > low or temp_c[-1] < high:
+        raise MeasureError(f"sweep covers {temp_c[0]:g} to {temp_c[-1]:g} C, not {low:g} to {high:g} C")
+
+
 def check_alive(vptat, temp_c, what="VPTAT", subject="the core"):
     """Raise unless VPTAT lies within 25 % of 0.93 mV/K times the absolute temperature."""
     if not math.isfinite(temp_c):

@@ -84,10 +84,7 @@ def bow(temp_c, volts):
 def figures(table, temp_c, process, root=ROOT):
     temps = np.asarray(table["temp-sweep"], dtype=float)
     vptat = np.asarray(table["vptat"], dtype=float)
-    if np.any(np.diff(temps) <= 0):
-        raise MeasureError("the temperature does not rise from point to point")
-    if temps[0] > -40 or temps[-1] < 150:
-        raise MeasureError(f"sweep covers {temps[0]:g} to {temps[-1]:g} C, not -40 to 150 C")
+    ptat.check_span(temps)
     ptat.check_alive(float(np.interp(temp_c, temps, vptat)), temp_c)
     slope, _ = ptat.fit_line(temps, vptat)
     result = {
