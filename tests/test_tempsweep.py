@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -82,6 +83,25 @@ def test_inversion_coefficient_follows_the_process():
     # Currents were written for tt, so at ff the planted IC shrinks by the ratio at -40 C.
     result = tempsweep.figures(load("worst_first.txt"), 27, "ff", CASES)
     assert result["max_ic"] == pytest.approx(0.6 * 7.239e-07 / 7.641e-07, rel=1e-6)
+
+
+@pytest.mark.parametrize("process, ispec_cold", [("sf", 7.000e-07), ("fs", 7.430e-07)])
+def test_inversion_coefficient_at_the_skewed_processes(process, ispec_cold):
+    # sf has the slow nMOS, so its planted IC grows, and fs has the fast one
+    result = tempsweep.figures(load("worst_first.txt"), 27, process, CASES)
+    assert result["max_ic"] == pytest.approx(0.6 * 7.239e-07 / ispec_cold, rel=1e-6)
+
+
+def test_specific_current_matches_the_device_data():
+    text = (ROOT / "doc" / "device_data.rst").read_text()
+    text = text.split("Weak-inversion parameters")[1].split("Leakage per um")[0]
+    rows = re.findall(r"\* - (\w\w)\n\s+- (-?\d+)\n\s+- \S+\n\s+- \S+\n\s+- (\S+)\n", text)
+    recorded = {}
+    for process, temp_c, ispec in rows:
+        recorded.setdefault(process, {})[float(temp_c)] = float(ispec)
+    assert set(recorded) == set(tempsweep.SPECIFIC_CURRENT)
+    for process, values in tempsweep.SPECIFIC_CURRENT.items():
+        assert tuple(recorded[process][temp_c] for temp_c in tempsweep.SPECIFIC_TEMPS) == values
 
 
 def expected_vds_mv(cell, bow_mv, point):

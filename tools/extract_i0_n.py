@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools.measure.wrdata import MeasureError, read_table  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-PROCESS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+PROCESS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 ROOT = Path(__file__).resolve().parent.parent
 
 # A window point must keep this share of the steepest local slope.
@@ -223,7 +223,7 @@ def report(build):
         "     - Specific current per square (A)",
         "     - Weak-inversion window of VG (V)",
     ]
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
         for temp_c in (-40, 27, 150):
             vg, current = sweep(corner, temp_c, build / f"nmos_{corner}_{temp_c}")
             i0, n, first, last = extract(vg, current, temp_c, 10.0)
