@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all build core typ corners tempsweep test unit signoff clean
+.PHONY: all build typ corners tempsweep test unit signoff clean
 
 all: build
 
@@ -13,12 +13,7 @@ include mk/crossings.mk
 include mk/kit_rules.mk
 include mk/layout.mk
 
-build: core ctrl ctrl-cosim
-
-core: build/core/ptat_core_plain.spice
-
-build/core/ptat_core_plain.spice: circuits/ptat_core.spice tools/make_core_plain.py
-	$(PYTHON) tools/make_core_plain.py $< $@
+build: ctrl ctrl-cosim
 
 # One wake-sample-sleep cycle at typ, 27 C
 typ: build

@@ -16,7 +16,7 @@ RFLAG FLAG_SRC FLAG 1k
 XPDB PDB PD VDDA 0 sg13g2_inv_1
 XSTART VDDA 0 PD PDB PBIAS GATE DRIVE startup
 XBIAS VDDA 0 PD PDB PBIAS FOLLOW GATE DRIVE ptat_bias
-XCORE VDDA 0 PBIAS VPTAT ptat_core
+XCORE VDDA 0 PBIAS DRIVE VPTAT G1 G2 G3 G4 G1 G2 G3 G4 ptat_core
 XBUF VDDA 0 PD PDB PBIAS VPTAT VOUT VOUT buffer
 XCOMP VDDA 0 PD PDB PBIAS VPTAT VTH FLAG OT_RAW comparator
 CW_PDB PDB 0 10f

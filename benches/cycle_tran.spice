@@ -35,6 +35,11 @@ BVTH VTH_SRC 0 V = V(REF) + {margin} * V(SIGN)
 RVTH VTH_SRC VTH 10k
 CVTH VTH 0 1p
 
+* The operating point failed every stepping method at 150 C without a shunt, and the
+* transient op it fell back to left VPTAT drifting. 1 pA/V on each node is far below every
+* branch current of the channel.
+.option rshunt=1e12
+
 * channel and controller
 XCTRL VDDD 0 CLK RST_N START SETTLE_0 SETTLE_1 SETTLE_2 SETTLE_3 SETTLE_4 SETTLE_5 SETTLE_6
 + OT_RAW PD SAMPLE OT_FLAG READY therm_ctrl

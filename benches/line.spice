@@ -27,12 +27,13 @@ XLOAD 0 VOUT SAMPLE RESET CAP adc_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VPTAT)
+save v(VPTAT) @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
 
 * supply sweep at the run temperature
 dc VDDA 1.08 1.32 0.01
 let vptat = v(VPTAT)
-wrdata line.txt vptat
+let i_loop = @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
+wrdata line.txt vptat i_loop
 
 * slope at the corner supply
 dc temp -40 150 5

@@ -23,9 +23,9 @@ XLOAD 0 VOUT SAMPLE RESET CAP adc_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VPTAT) v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.v3)
-+ v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.x4)
-+ v(xdut.xbias.na) v(xdut.xbias.vs1) v(xdut.pbias) v(xdut.xbias.r) v(xdut.kick)
+save v(VPTAT) v(xdut.xcore.l) v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.v3)
++ v(xdut.xcore.y1) v(xdut.xcore.y2) v(xdut.xcore.y3) v(xdut.xcore.y4)
++ v(xdut.xbias.d1) v(xdut.xbias.a) v(xdut.xbias.d2) v(xdut.xbias.r)
 + @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xcore.xms2.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xmc3.nsg13_lv_nmos[ids] @n.xdut.xcore.xms3.nsg13_lv_nmos[ids]
@@ -35,16 +35,16 @@ dc temp -40 150 5
 
 * pair drain-source voltages and drain currents
 let vptat = v(VPTAT)
-let vds_ms1 = v(xdut.xcore.x1) - v(xdut.xcore.v1)
-let vds_ms2 = v(xdut.xcore.x2) - v(xdut.xcore.v2)
-let vds_ms3 = v(xdut.xcore.x3) - v(xdut.xcore.v3)
-let vds_ms4 = v(xdut.xcore.x4) - v(VPTAT)
-let vds_mc1 = v(xdut.xcore.v1)
+let vds_ms1 = v(xdut.xcore.y1) - v(xdut.xcore.v1)
+let vds_ms2 = v(xdut.xcore.y2) - v(xdut.xcore.v2)
+let vds_ms3 = v(xdut.xcore.y3) - v(xdut.xcore.v3)
+let vds_ms4 = v(xdut.xcore.y4) - v(VPTAT)
+let vds_mc1 = v(xdut.xcore.v1) - v(xdut.xcore.l)
 let vds_mc2 = v(xdut.xcore.v2) - v(xdut.xcore.v1)
 let vds_mc3 = v(xdut.xcore.v3) - v(xdut.xcore.v2)
 let vds_mc4 = v(VPTAT) - v(xdut.xcore.v3)
-let vds_mb1 = v(xdut.xbias.na) - v(xdut.xbias.vs1)
-let vds_mb2 = v(xdut.pbias) - v(xdut.xbias.r)
+let vds_mb1 = v(xdut.xbias.d1) - v(xdut.xbias.a)
+let vds_mb2 = v(xdut.xbias.d2) - v(xdut.xbias.r)
 let id_mc1 = @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids]
 let id_ms1 = @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
 let id_mc2 = @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids]

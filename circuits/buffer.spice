@@ -3,7 +3,7 @@
 .subckt buffer VDDA VSSA PD PDB PBIAS INP INN OUT
 
 * tail
-XMtail TAIL PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=2 ; two units, 1 uA
+XMtail TAIL PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=2 ; two units, 1 uA
 
 * input pair
 XMinp FIRST INP TAIL VDDA sg13_lv_pmos w=8u l=3u ng=2 ; well on VDDA: body effect lifts TAIL at 150 C, and half of 16u keeps the well junctions under the sleep budget
@@ -17,7 +17,7 @@ XMmirror_out MID_OUT MIRROR VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 ; matches XM
 
 * second stage
 XMdrive OUT FIRST VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 m=6 ; 3 uA, VGS high enough for the mirror stack at ff 150 C
-XMsource OUT PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=6 ; six units, 3 uA
+XMsource OUT PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=6 ; six units, 3 uA
 
 * compensation
 XRzero FIRST ZERO VSSA rppd w=0.5u l=200u ; about 100 kohm, above 1/gm2 at every corner so the zero stays in the left half plane

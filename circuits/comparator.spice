@@ -10,7 +10,7 @@
 * With the bulk at VDDA the gates then differ by n (about 1.2) times that, 1 mV. The
 * shift does not depend on gm and moves only with n and the resistor over temperature,
 * but it scales with the PBIAS current (0.7 mV at 0.35 uA, 1.4 mV at 0.7 uA).
-XMtail tail PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; unit copy, 0.5 uA
+XMtail tail PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; unit copy, 0.5 uA
 XMswp src_p FLAG tail VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ; on while FLAG is low
 XMswn src_n flag_b tail VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ; on while FLAG is high
 XR1 src_p mid VSSA rppd w=1u l=6.5u ; 1.73 kohm
@@ -26,7 +26,7 @@ XM4 load_n load_p VSSA VSSA sg13_lv_nmos w=0.5u l=10u ng=1 ; matches XM3
 
 * second stage
 XM5 gain load_n VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 ; twice XM3 for twice the current, so no systematic offset
-XM6 gain PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; unit copy, 0.5 uA
+XM6 gain PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; unit copy, 0.5 uA
 
 * power-down clamps
 * The clamps on load_p and load_n are matched because their leakage in normal operation

@@ -1,55 +1,70 @@
-* ptat_bias: self-biased mirror loop with a triode-MOS resistor
+* ptat_bias: self-biased mirror loop with triode-MOS resistors and a driven gate line
 .subckt ptat_bias VDDA VSSA PD PDB PBIAS FOLLOW GATE DRIVE
 
-* PMOS mirror, unit 2u/4u
-* Long L keeps the copy ratios flat as the drain voltages move over temperature.
-XPB PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; diode, carries the 8x branch
-XPA NA PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1    ; unit into the 1x branch
-XPC DRIVE PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; unit into the triode gate diode
-XPF1 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; two units for a 0.5 uA follower, so the sink sets it
-XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; second unit of the follower drain
+* PMOS copies, unit 2u/12u
+* XPB, XPA and XPC are built from two series pairs of units in parallel. They carry one
+* unit each with the output resistance of a 24 um device, because the loop current
+* follows their drain voltages most.
+XPB0T PB0 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; 8x branch copy, compared with MB2 at X
+XPB0B X PBIAS PB0 VDDA sg13_lv_pmos w=2u l=12u ng=1    ; lower half of the pair
+XPB1T PB1 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; second pair
+XPB1B X PBIAS PB1 VDDA sg13_lv_pmos w=2u l=12u ng=1    ; lower half
+XPA0T PA0 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; 1x branch copy
+XPA0B D1 PBIAS PA0 VDDA sg13_lv_pmos w=2u l=12u ng=1   ; lower half
+XPA1T PA1 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; second pair
+XPA1B D1 PBIAS PA1 VDDA sg13_lv_pmos w=2u l=12u ng=1   ; lower half
+XPC0T PC0 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; two units into MD, so DRIVE settles fast under the core's lift
+XPC0B DRIVE PBIAS PC0 VDDA sg13_lv_pmos w=2u l=12u ng=1 ; lower half
+XPC1T PC1 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; second pair
+XPC1B DRIVE PBIAS PC1 VDDA sg13_lv_pmos w=2u l=12u ng=1 ; lower half
+XPC2T PC2 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; third pair
+XPC2B DRIVE PBIAS PC2 VDDA sg13_lv_pmos w=2u l=12u ng=1 ; lower half
+XPC3T PC3 PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; fourth pair
+XPC3B DRIVE PBIAS PC3 VDDA sg13_lv_pmos w=2u l=12u ng=1 ; lower half
+XPV VC PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1    ; unit into the cascode gate diode
+XPS NSB PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1   ; unit into the follower sink diode
+XPF VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=3 ; follower drain, more than its two-unit sink
 
-* weak-inversion pair, 1:8
-* IC under 0.1 at every corner; the source lifts below keep the gate off VSSA at 150 C.
-XMB1 NA GATE VS1 VSSA sg13_lv_nmos w=8u l=1u ng=2 ; 1x pair device, IC under 0.1 at every corner
-XMB2 PBIAS GATE R VSSA sg13_lv_nmos w=64u l=1u ng=16  ; 8 times the 1x device, finger for finger
+* gate-line driver
+* PBIAS carries every copy of the channel, near 16 pF. With a diode on it the loop kept
+* a mode of about 15 us, so X integrates the 8x current against XPB and a follower
+* drives the line.
+XMN VDDA X PBIAS VSSA sg13_lv_nmos w=8u l=2u ng=1      ; weak inversion, X sits 3 to 16 Ut above PBIAS
+XMNS PBIAS DRIVE VSSA VSSA sg13_lv_nmos w=0.48u l=20u ng=1 ; copy of MD, two units of follower current
+XCX X VSSA cap_cmim w=25u l=25u                        ; about 0.9 pF, 0.3 pF left 29 deg at the pair gate and 1.5 pF slowed the wake
 
-* level shift of the 1x drain
-* The follower holds NA one VGS above the pair gate, so MB1 keeps VDS near 0.3 V even
-* at 150 C, where its own VGS is only tens of mV. Its output FOLLOW and the pair gate
-* GATE are joined outside the block, so the loop can be broken there for a probe.
-XMF VF NA FOLLOW VSSA sg13_lv_nmos w=0.7u l=6u ng=1     ; moderate inversion, VGS 0.25 to 0.45 V
-XMSF FOLLOW VS1 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1   ; follower sink, mirrors MS1
+* 8x drain cascode
+XMK2 X VC D2 VSSA sg13_lv_nmos w=32u l=8u ng=2         ; long, so D2 moves 5 mV over the supply range
+XMVC VC VC VSSA VSSA sg13_lv_nmos w=0.7u l=12u ng=1    ; MB2 keeps about 5 Ut and XMK2 more at 1.08 V and 150 C
 
-* source lifts
-* Equal diodes under both pair sources and under the triode gate diode, so every
-* source sits at the same voltage and the body effect cancels.
-XMS1 VS1 VS1 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1    ; moderate inversion, lifts the pair off VSSA
-XMS2 VS2 VS2 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 ; matches XMS1, under the triode resistor
-XMS3 VS3 VS3 VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 ; matches XMS1, under the triode gate diode
+* weak-inversion pair, 1:8 by finger count
+XMB1 D1 GATE A VSSA sg13_lv_nmos w=32u l=4u ng=2       ; IC under 0.1, L 4u for half the barrier lowering of L 2u
+XMB2 D2 GATE R VSSA sg13_lv_nmos w=256u l=4u ng=16     ; 8 x MB1
 
-* triode resistor and its gate drive
-* With K = beta_R / beta_D the drive is Vov = n Ut ln 8 (K + sqrt(K (K - 1))), so the loop
-* follows mu Ut^2. K is 2 (Vov about 0.22 V at 27 C). A larger K raised the MD stack past
-* the 1.08 V supply at ss and -40 C, and the loop settled in a low-current state.
-XMR R DRIVE VS2 VSSA sg13_lv_nmos w=1u l=5u ng=1        ; triode, beta twice that of MD
-XMD DRIVE DRIVE VS3 VSSA sg13_lv_nmos w=1u l=10u ng=1     ; strong-inversion diode, Vov about 0.15 V
+* triode resistors and their gate diode, all L 20u like the core's lift
+* MD near IC 20 makes the loop current follow mu Ut^2. A wider MD left the 8x branch
+* asking for under 1.1 times the 1x current at -40 C, a narrower one starved XPC at
+* 150 C and 1.08 V.
+XMRA A DRIVE VSSA VSSA sg13_lv_nmos w=1.12u l=20u ng=2 ; lifts MB1's source about 1.8 Ut, so GATE stays above VSSA at ff and 150 C
+XMR R DRIVE VSSA VSSA sg13_lv_nmos w=0.56u l=20u ng=1  ; drops about 2 Ut more than MRA at the operating point
+XMD DRIVE DRIVE VSSA VSSA sg13_lv_nmos w=0.48u l=20u ng=1 ; gate diode, two units
 
-* loop compensation
-XCM PBIAS NA cap_cmim w=8u l=8u                       ; Miller capacitor across the 1x branch, about 0.1 pF
+* follower from the 1x drain to the pair gate
+XMF VF D1 FOLLOW VSSA sg13_lv_nmos w=2u l=8u ng=1      ; moderate inversion, MB1 keeps about 5 Ut at ff, 1.08 V and 150 C
+XMSF FOLLOW NSB VSSA VSSA sg13_lv_nmos w=16u l=2u ng=2 ; sink, two units for a fast pair gate
+XMSD NSB NSB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=1     ; half of XMSF
+
+* compensation
+XCM PBIAS D1 cap_cmim w=8u l=8u                        ; about 0.1 pF across the 1x branch
+XCD D1 VSSA cap_cmim w=25u l=25u                       ; about 0.9 pF, the dominant pole of the pair-gate loop
 
 * power-down
-XPD PBIAS PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ; pulls the gate line to VDDA, every copy turns off
+XPD PBIAS PDB VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1    ; the 0.13u switch leaked into PBIAS at ff and 150 C
+XMXH X PD VSSA VSSA sg13_lv_nmos w=0.15u l=20u ng=1    ; X starts low after a wake, so XMN cannot hold PBIAS against the kick
 
 * wire load estimates
-CW_NA NA VSSA 5f
-CW_VF VF VSSA 5f
-CW_FOLLOW FOLLOW VSSA 3f
-CW_GATE GATE VSSA 5f
-CW_VS1 VS1 VSSA 3f
-CW_VS2 VS2 VSSA 3f
-CW_VS3 VS3 VSSA 3f
-CW_R R VSSA 3f
+CW_X X VSSA 5f
+CW_D1 D1 VSSA 5f
 CW_DRIVE DRIVE VSSA 3f
 CW_PBIAS PBIAS VSSA 20f
 .ends ptat_bias

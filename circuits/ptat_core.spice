@@ -1,122 +1,145 @@
-* ptat_core: four stacked Vittoz cells at 8:1 with leakage-compensation dummies
-.subckt ptat_core VDDA VSSA PBIAS VPTAT
+* ptat_core: four stacked Vittoz cells at 8:1 with held drain voltages, on a triode lift
+.subckt ptat_core VDDA VSSA PBIAS DRIVE VPTAT F1 F2 F3 F4 G1 G2 G3 G4
 
 * Cell k: MC conducts from V(k) to V(k-1), MS is 8 fingers of MC per MC finger and is
-* saturated from X(k) to V(k), both on gate G(k). Its step is Ut ln(1 + 8 Ic/Is).
-* Currents in core units (0.25 uA at 27 C): Is = 8, 4, 2, 1 and Ic = 15, 7, 3, 1 from
-* the bottom, which gives Ut (ln 16 + ln 15 + ln 13 + ln 9), 0.88 mV/K on paper.
-* Drain-induced barrier lowering in the saturated devices raises this to about
-* 0.91 mV/K, so the ratios were set below the nominal slope.
-* MC is sized for its forward current Ic + Is/8, IC about 0.06 at 27 C.
-* L is 2u because at 1u the barrier lowering put VPTAT 28 % above 0.93 mV/K times T.
-* Every finger is 6u wide so that the 8:1 ratio is a finger count.
+* saturated from Y(k) to V(k), both on gate G(k). Its step is Ut ln(1 + 8 Ic/Is).
+* Currents in core units: Is = 8, 4, 2, 1 and Ic = 15, 7, 3, 1 from the bottom.
+* A core unit is two loop units in series, about 0.17 uA at 27 C.
+* Each follower output F(k) reaches its gate line G(k) through the channel's wiring, so
+* each cell's local loop can be broken there for a probe.
 
-* cell 1, bottom
-XMC1 V1 G1 VSSA VSSA sg13_lv_nmos w=168u l=2u ng=28   ; 4.0 uA forward
-XMS1 X1 G1 V1 VSSA sg13_lv_nmos w=1344u l=2u ng=224   ; 8 x MC1
+* lift
+* At ff and 150 C an lv nMOS at IC 0.1 needs VGS below zero, so with MC1's source on
+* VSSA no sink could hold G1. The lift tracks the loop's triode resistor and adds about
+* 1.1 Ut, proportional to T, under the stack.
+XML L DRIVE VSSA VSSA sg13_lv_nmos w=24u l=20u ng=8
+
+* MS drains
+* Barrier lowering turns a drain voltage that falls with temperature into a bow of
+* about 1 mV per cell, so each MS drain sits on a cascode MSC that holds Y(k) - V(k)
+* between 5 and 9 Ut, rising with T. In cells 2 to 4 the cascode gate B(k) comes from
+* a wide follower off Z(k) and the gate G(k) from a long one. In cell 1 that would let
+* Y1 fall with G1 when hot, so B1 is a PMOS follower of V1 instead.
+
+* cell 1
+XMC1 V1 G1 L VSSA sg13_lv_nmos w=100.8u l=2u ng=28 ; IC under 0.1 at every corner, so G1 stays above VSSA
+XMS1 Y1 G1 V1 VSSA sg13_lv_nmos w=806.4u l=2u ng=224 ; 8 x MC1
+XMSC1 Z1 B1 Y1 VSSA sg13_lv_nmos w=42u l=2u ng=28 ; a sixteenth of MS1
+XMF1 VF Z1 F1 VSSA sg13_lv_nmos w=0.4u l=40u ng=1 ; strong inversion, keeps Z1 up at ff and 150 C
+XMPB1 VSSA V1 B1 B1 sg13_lv_pmos w=1.5u l=4u ng=1 ; own well, VSG sets Y1 - V1 with MSC1's VGS
+XMK1 F1 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; one core unit, mirrors MKD
+XCM1 Z1 G1 cap_cmim w=14u l=14u ; 0.3 pF, splits the poles of Z1 and G1
+
 * cell 2
-XMC2 V2 G2 V1 VSSA sg13_lv_nmos w=78u l=2u ng=13      ; 1.9 uA forward
-XMS2 X2 G2 V2 VSSA sg13_lv_nmos w=624u l=2u ng=104    ; 8 x MC2
-* cell 3
-XMC3 V3 G3 V2 VSSA sg13_lv_nmos w=36u l=2u ng=6       ; 0.81 uA forward
-XMS3 X3 G3 V3 VSSA sg13_lv_nmos w=288u l=2u ng=48     ; 8 x MC3
-* cell 4, top
-XMC4 VPTAT G4 V3 VSSA sg13_lv_nmos w=12u l=2u ng=2    ; 0.28 uA forward
-XMS4 X4 G4 VPTAT VSSA sg13_lv_nmos w=96u l=2u ng=16   ; 8 x MC4
+XMC2 V2 G2 V1 VSSA sg13_lv_nmos w=78u l=2u ng=13 ; IC under 0.07
+XMS2 Y2 G2 V2 VSSA sg13_lv_nmos w=624u l=2u ng=104 ; 8 x MC2
+XMSC2 Z2 B2 Y2 VSSA sg13_lv_nmos w=39u l=2u ng=26 ; a sixteenth of MS2
+XMF2 VF Z2 F2 VSSA sg13_lv_nmos w=0.4u l=20u ng=1 ; strong inversion, keeps Z2 up at ff and 150 C
+XMFB2 VF Z2 B2 VSSA sg13_lv_nmos w=12u l=1u ng=1 ; weak inversion
+XMK2 F2 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
+XMKB2 B2 NSB VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; quarter of a core unit, mirrors MKBD
+XCM2 Z2 G2 cap_cmim w=14u l=14u ; 0.3 pF, splits the poles of Z2 and G2
 
-* level shifts
-* A follower from X(k) drives G(k), so MS sits one follower VGS (0.25 to 0.45 V) above
-* its own VGS. A plain diode would leave it at tens of mV at 150 C, out of saturation.
-XMF1 VF X1 G1 VSSA sg13_lv_nmos w=0.5u l=10u ng=1     ; longer than the others, G1 is the lowest gate at 150 C
-XMF2 VF X2 G2 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; low density for a VGS of 0.25 to 0.45 V
-XMF3 VF X3 G3 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; matches XMF2
-XMF4 VF X4 G4 VSSA sg13_lv_nmos w=0.7u l=6u ng=1 ; matches XMF2
-XMK1 G1 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1      ; follower sinks, 0.25 uA, mirror MKD
-XMK2 G2 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
-XMK3 G3 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
-XMK4 G4 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
-XMKD NS NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1      ; moderate inversion, small VDSsat for the low G1
+* cell 3
+XMC3 V3 G3 V2 VSSA sg13_lv_nmos w=36u l=2u ng=6 ; IC under 0.07
+XMS3 Y3 G3 V3 VSSA sg13_lv_nmos w=288u l=2u ng=48 ; 8 x MC3
+XMSC3 Z3 B3 Y3 VSSA sg13_lv_nmos w=18u l=2u ng=12 ; a sixteenth of MS3
+XMF3 VF Z3 F3 VSSA sg13_lv_nmos w=0.4u l=20u ng=1 ; matches XMF2
+XMFB3 VF Z3 B3 VSSA sg13_lv_nmos w=12u l=1u ng=1 ; matches XMFB2
+XMK3 F3 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
+XMKB3 B3 NSB VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMKB2
+XCM3 Z3 G3 cap_cmim w=14u l=14u ; 0.3 pF, splits the poles of Z3 and G3
+
+* cell 4
+XMC4 VPTAT G4 V3 VSSA sg13_lv_nmos w=12u l=2u ng=2 ; IC under 0.07
+XMS4 Y4 G4 VPTAT VSSA sg13_lv_nmos w=96u l=2u ng=16 ; 8 x MC4
+XMSC4 Z4 B4 Y4 VSSA sg13_lv_nmos w=24u l=2u ng=16 ; a quarter of MS4, lower VGS for the top cell's headroom
+XMF4 VF Z4 F4 VSSA sg13_lv_nmos w=0.6u l=16u ng=1 ; shorter, Z4 must stay under 0.78 V at ss, 1.08 V, -40 C
+XMFB4 VF Z4 B4 VSSA sg13_lv_nmos w=12u l=1u ng=1 ; matches XMFB2
+XMK4 F4 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMK1
+XMKB4 B4 NSB VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; matches XMKB2
+XCM4 Z4 G4 cap_cmim w=14u l=14u ; 0.3 pF, splits the poles of Z4 and G4
+
+* sink references
+XMKD NS NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1      ; one core unit, moderate inversion
+XMKBD NSB NSB VSSA VSSA sg13_lv_nmos w=2u l=0.5u ng=1  ; four times MKB, so each B follower runs on a quarter unit
 
 * PMOS copies
-XPU1A P1A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU1B X1 PBIAS P1A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P1A P1A VSSA 1f
-XPU2A P2A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU2B X1 PBIAS P2A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P2A P2A VSSA 1f
-XPU3A P3A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU3B X1 PBIAS P3A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P3A P3A VSSA 1f
-XPU4A P4A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU4B X1 PBIAS P4A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P4A P4A VSSA 1f
-XPU5A P5A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU5B X1 PBIAS P5A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P5A P5A VSSA 1f
-XPU6A P6A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU6B X1 PBIAS P6A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P6A P6A VSSA 1f
-XPU7A P7A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU7B X1 PBIAS P7A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P7A P7A VSSA 1f
-XPU8A P8A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU8B X1 PBIAS P8A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P8A P8A VSSA 1f
-XPU9A P9A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU9B X2 PBIAS P9A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P9A P9A VSSA 1f
-XPU10A P10A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU10B X2 PBIAS P10A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P10A P10A VSSA 1f
-XPU11A P11A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU11B X2 PBIAS P11A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P11A P11A VSSA 1f
-XPU12A P12A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU12B X2 PBIAS P12A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P12A P12A VSSA 1f
-XPU13A P13A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU13B X3 PBIAS P13A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P13A P13A VSSA 1f
-XPU14A P14A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU14B X3 PBIAS P14A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P14A P14A VSSA 1f
-XPU15A P15A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU15B X4 PBIAS P15A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P15A P15A VSSA 1f
-XPU16A P16A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, top half of a core unit
-XPU16B NS PBIAS P16A VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit, bottom half
-CW_P16A P16A VSSA 1f
-* A core unit is two mirror units in series (0.25 uA), so every copy keeps the loop's
-* W and L and the ratios are device counts.
-XPF1 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1   ; follower drains, 1.5 uA against 1 uA of sinks
-XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
-XPF3 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
-
-* leakage-compensation dummies
-* Drain and source on the node, gate and bulk on VSSA, so only junction current flows.
-* Each brings two 12u diffusions. They bring the junction width per unit of current on
-* every node to about 80 um, that of X1 (MS1 drains, 8 units).
-XDX2 X2 VSSA X2 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=1            ; dummy
-XDX3 X3 VSSA X3 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=1            ; dummy
-XDX4 X4 VSSA X4 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=1            ; dummy
-XDV1 V1 VSSA V1 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=19           ; dummy
-XDV2 V2 VSSA V2 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=9            ; dummy
-XDV3 V3 VSSA V3 VSSA sg13_lv_nmos w=12u l=2u ng=1 m=3            ; dummy
-XDV4 VPTAT VSSA VPTAT VSSA sg13_lv_nmos w=12u l=2u ng=1 m=1      ; dummy
+* Every copy is a loop unit, so the ratios are device counts. The follower drains take
+* eight units against about five of sinks, because with four the sweep found a state
+* with the followers starved.
+XPU1A P1A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; top half of a core unit
+XPU1B Z1 PBIAS P1A VDDA sg13_lv_pmos w=2u l=12u ng=1 ; bottom half
+XPU2A P2A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU2B Z1 PBIAS P2A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU3A P3A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU3B Z1 PBIAS P3A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU4A P4A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU4B Z1 PBIAS P4A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU5A P5A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU5B Z1 PBIAS P5A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU6A P6A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU6B Z1 PBIAS P6A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU7A P7A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU7B Z1 PBIAS P7A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU8A P8A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU8B Z1 PBIAS P8A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU9A P9A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU9B Z2 PBIAS P9A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU10A P10A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU10B Z2 PBIAS P10A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU11A P11A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU11B Z2 PBIAS P11A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU12A P12A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU12B Z2 PBIAS P12A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU13A P13A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU13B Z3 PBIAS P13A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU14A P14A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU14B Z3 PBIAS P14A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU15A P15A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU15B Z4 PBIAS P15A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU16A P16A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU16B NS PBIAS P16A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU17A P17A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU17B NSB PBIAS P17A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU18A P18A PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPU18B B1 PBIAS P18A VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF1 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; follower drains
+XPF2 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF3 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF4 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF5 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF6 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF7 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
+XPF8 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
 
 * wire load estimates
+CW_L L VSSA 20f
 CW_V1 V1 VSSA 20f
 CW_V2 V2 VSSA 15f
 CW_V3 V3 VSSA 10f
 CW_VPTAT VPTAT VSSA 10f
-CW_X1 X1 VSSA 15f
-CW_X2 X2 VSSA 10f
-CW_X3 X3 VSSA 8f
-CW_X4 X4 VSSA 5f
+CW_Y1 Y1 VSSA 15f
+CW_Y2 Y2 VSSA 10f
+CW_Y3 Y3 VSSA 8f
+CW_Y4 Y4 VSSA 5f
+CW_Z1 Z1 VSSA 10f
+CW_Z2 Z2 VSSA 8f
+CW_Z3 Z3 VSSA 6f
+CW_Z4 Z4 VSSA 5f
+CW_F1 F1 VSSA 3f
+CW_F2 F2 VSSA 3f
+CW_F3 F3 VSSA 3f
+CW_F4 F4 VSSA 3f
 CW_G1 G1 VSSA 15f
 CW_G2 G2 VSSA 10f
 CW_G3 G3 VSSA 8f
 CW_G4 G4 VSSA 5f
+CW_B1 B1 VSSA 5f
+CW_B2 B2 VSSA 8f
+CW_B3 B3 VSSA 6f
+CW_B4 B4 VSSA 5f
 CW_VF VF VSSA 5f
 CW_NS NS VSSA 5f
+CW_NSB NSB VSSA 5f
 .ends ptat_core

@@ -1,23 +1,24 @@
 * startup: kick for the bias loop, released once the loop runs
 .subckt startup VDDA VSSA PD PDB PBIAS KICK DRIVE
+* PD and KICK are not used. The kick pulls the gate line PBIAS, so every copy and the
+* triode gate come up together.
 
 * loop-current sense
-* Two copies outrun the sink once the loop runs, so KG rises to VDDA and the kick stops.
-XPS1 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
-XPS2 KG PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; loop unit
-* The kick is released at about half the running loop current. Released earlier, the
-* loop crept up to its operating point over some 50 us.
-XNS KG PDB VSSA VSSA sg13_lv_nmos w=0.15u l=40u ng=1   ; pull-down, 0.5 to 0.6 uA against two copies
+XPS SN PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=2 ; two units against XNR
+XNR SN PDB NR VSSA sg13_lv_nmos w=0.15u l=40u ng=1      ; reference, two long devices in series
+XNR2 NR PDB VSSA VSSA sg13_lv_nmos w=0.15u l=40u ng=1   ; in series with XNR
+XPI KG SN VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1       ; inverter, KG high while the sense is low
+XNI KG SN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1       ; inverter pull-down
 
 * kick
-* The loop has two dead states: with the pair gate high it still waits for the triode
-* gate, which only the loop's own current can lift. So both get a kick.
-XPK KICK KG VDDA VDDA sg13_lv_pmos w=0.5u l=5u ng=1    ; W/L 0.1, a few uA only while KG is low
-XPKD DRIVE KG VDDA VDDA sg13_lv_pmos w=0.5u l=5u ng=1  ; into the triode gate diode
+* The source sits on DRIVE, so once the loop runs the kick device sees minus DRIVE
+* as its VGS and leaks nothing into the loop. Its current lifts DRIVE on the way.
+XNK PBIAS KG DRIVE VSSA sg13_lv_nmos w=0.3u l=8u ng=1   ; long, leaks a few nA across the supply in power-down at ff and 150 C
 
 * power-down
-XPH KG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds the kick off
+XPH SN PDB VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1      ; holds the sense high, so the kick stays off
 
 * wire load estimates
+CW_SN SN VSSA 3f
 CW_KG KG VSSA 3f
 .ends startup

@@ -7,7 +7,7 @@ XPDB PDB PD VDDA VSSA sg13g2_inv_1
 * bias and core
 XSTART VDDA VSSA PD PDB PBIAS KICK DRIVE startup
 XBIAS VDDA VSSA PD PDB PBIAS KICK KICK DRIVE ptat_bias
-XCORE VDDA VSSA PBIAS VPTAT ptat_core
+XCORE VDDA VSSA PBIAS DRIVE VPTAT G1 G2 G3 G4 G1 G2 G3 G4 ptat_core
 
 * output stages
 XBUF VDDA VSSA PD PDB PBIAS VPTAT VOUT VOUT buffer

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "line"
 
 
 def tables(supply_case, temp_case="temp_nominal.txt"):
-    return (read_table(CASES / supply_case, ["v-sweep", "vptat"]),
+    return (read_table(CASES / supply_case, ["v-sweep", "vptat", "i_loop"]),
             read_table(CASES / temp_case, ["temp-sweep", "vptat"]))
 
 
@@ -45,12 +45,22 @@ def test_slope_comes_from_the_temperature_sweep():
     assert result["line_c"] == pytest.approx(2 * 0.47 / 0.93, rel=1e-6)
 
 
+@pytest.mark.parametrize("case, expected", [
+    ("spread_rising.txt", 1.0),
+    ("loop_falling.txt", 1.2),
+    ("loop_peak.txt", 2.0),
+])
+def test_loop_current_spread_in_percent(case, expected):
+    assert line.figures(*tables(case), 27)["loop_line_pct"] == pytest.approx(expected, rel=1e-9)
+
+
 def test_post_prints_figures(tmp_path):
     result = run_post(tmp_path, "spread_rising.txt")
     assert result.returncode == 0, result.stderr
     figures = dict(text.split(" = ") for text in result.stdout.splitlines())
     assert float(figures["line_c"]) == pytest.approx(0.50538, abs=1e-4)
     assert float(figures["slope_mv_per_k"]) == pytest.approx(0.93, abs=1e-5)
+    assert float(figures["loop_line_pct"]) == pytest.approx(1.0, abs=1e-5)
 
 
 @pytest.mark.parametrize("supply_case, temp_case", [
@@ -62,6 +72,8 @@ def test_post_prints_figures(tmp_path):
     ("spread_rising.txt", "temp_falling.txt"),
     ("garbled.txt", "temp_nominal.txt"),
     ("spread_rising.txt", "garbled.txt"),
+    ("loop_dead.txt", "temp_nominal.txt"),
+    ("no_loop_current.txt", "temp_nominal.txt"),
     (None, "temp_nominal.txt"),
     ("spread_rising.txt", None),
 ])

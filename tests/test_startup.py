@@ -21,8 +21,8 @@ def waveform(case):
     return table["time"], table["vptat"], table["vptat_dc"][0]
 
 
-def run_post(tmp_path, case, temp_case="temp_nominal.txt", temp="27"):
-    for source, name in ((case, "startup.txt"), (temp_case, "startup_temp.txt")):
+def run_post(tmp_path, case, temp_case="temp_nominal.txt", temp="27", kick_case="kick_small.txt"):
+    for source, name in ((case, "startup.txt"), (temp_case, "startup_temp.txt"), (kick_case, "startup_kick.txt")):
         if source is not None:
             shutil.copy(CASES / source, tmp_path / name)
     env = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": temp}
@@ -80,6 +80,30 @@ def test_post_prints_start_time(tmp_path, case, expected):
     figures = dict(text.split(" = ") for text in result.stdout.splitlines())
     assert float(figures["start_us"]) == pytest.approx(expected, abs=1e-4)
     assert float(figures["slope_mv_per_k"]) == pytest.approx(0.93, abs=1e-5)
+
+
+@pytest.mark.parametrize("kick_case, expected", [
+    ("kick_small.txt", 1e-4),
+    ("kick_worst_first.txt", 0.4),
+    ("kick_worst_last.txt", 0.4),
+])
+def test_kick_ratio_takes_the_larger_point(kick_case, expected):
+    table = read_table(CASES / kick_case, ["i_kick", "i_loop"])
+    assert startup.kick_ratio_pct(table["i_kick"], table["i_loop"]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_post_prints_kick_ratio(tmp_path):
+    result = run_post(tmp_path, "from_below.txt", kick_case="kick_worst_last.txt")
+    assert result.returncode == 0, result.stderr
+    figures = dict(text.split(" = ") for text in result.stdout.splitlines())
+    assert float(figures["kick_ratio_pct"]) == pytest.approx(0.4, rel=1e-5)
+
+
+@pytest.mark.parametrize("kick_case", ["kick_dead_loop.txt", "kick_garbled.txt", None])
+def test_bad_kick_table_gives_no_figure(tmp_path, kick_case):
+    result = run_post(tmp_path, "from_below.txt", kick_case=kick_case)
+    assert result.returncode != 0
+    assert "kick_ratio_pct" not in result.stdout
 
 
 @pytest.mark.parametrize("case, temp_case", [

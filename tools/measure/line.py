@@ -1,4 +1,4 @@
-"""Line sensitivity of VPTAT, in C of the slope fitted over -40 to 150 C."""
+"""Line sensitivity of VPTAT, in C of the slope fitted over -40 to 150 C, and of the bias loop current, in %."""
 
 import argparse
 import sys
@@ -21,6 +21,16 @@ def line_c(vptat, slope):
     if not slope > 0:
         raise MeasureError(f"slope {slope:g} V/K is not positive")
     return float(np.ptp(vptat) / slope)
+
+
+def loop_line_pct(current):
+    """Spread of the loop current over the supply sweep, in % of its smallest value."""
+    current = np.asarray(current, dtype=float)
+    if current.size < 2:
+        raise MeasureError("a supply sweep needs two or more points")
+    if np.any(current <= 0):
+        raise MeasureError("the loop current is zero or negative somewhere in the sweep")
+    return float(100 * np.ptp(current) / current.min())
 
 
 def _check_span(values, low, high, what):
@@ -53,7 +63,8 @@ def figures(line_table, temp_table, temp_c):
             ptat.check_alive(vptat, temp_c)
         except MeasureError as error:
             raise MeasureError(f"at {volts:g} V supply: {error}") from None
-    return {"line_c": line_c(line_table["vptat"], slope), "slope_mv_per_k": slope * 1e3}
+    return {"line_c": line_c(line_table["vptat"], slope), "slope_mv_per_k": slope * 1e3,
+            "loop_line_pct": loop_line_pct(line_table["i_loop"])}
 
 
 def main(argv=None):
@@ -64,7 +75,7 @@ def main(argv=None):
     try:
         folder = run_folder()
         temp_c = run_number("SIGNOFF_TEMP")
-        line_table = read_table(folder / arguments.table, ["v-sweep", "vptat"], min_rows=3)
+        line_table = read_table(folder / arguments.table, ["v-sweep", "vptat", "i_loop"], min_rows=3)
         temp_table = read_table(folder / arguments.temp_table, ["temp-sweep", "vptat"], min_rows=10)
         result = figures(line_table, temp_table, temp_c)
     except (MeasureError, ValueError) as error:

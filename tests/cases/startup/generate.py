@@ -69,3 +69,10 @@ write("temp_half_slope.txt", ["temp-sweep", "vptat"], [temps, FINAL + SLOPE / 2 
 (HERE / "no_dc_value.txt").write_text(
     "\n".join(line.rsplit(" ", 2)[0] if index else "time vptat"
               for index, line in enumerate((HERE / "from_below.txt").read_text().splitlines())) + "\n")
+
+# kick and loop currents at the operating point (point 0) and at the end of the run (point 1)
+write("kick_small.txt", ["point", "i_kick", "i_loop"], [[0, 1], [-2e-13, -5e-13], [5e-7, 5e-7]])
+write("kick_worst_first.txt", ["point", "i_kick", "i_loop"], [[0, 1], [-2e-9, -1e-10], [5e-7, 5e-7]])
+write("kick_worst_last.txt", ["point", "i_kick", "i_loop"], [[0, 1], [-1e-10, 2e-9], [5e-7, 5e-7]])
+write("kick_dead_loop.txt", ["point", "i_kick", "i_loop"], [[0, 1], [-1e-6, -1e-6], [0, 0]])
+(HERE / "kick_garbled.txt").write_text("point i_kick i_loop\n0 -1e-12 5e-7\n1 -1e-12\n")

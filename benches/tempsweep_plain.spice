@@ -1,75 +1,0 @@
-* tempsweep_plain: VPTAT of the channel with the uncompensated core, -40 to 150 C, PD low
-
-* The operating point at ss and -40 C failed every stepping method without a shunt.
-* 1 pA/V on each node is far below every branch current of the channel.
-.option rshunt=1e12
-
-.include adc_load.spice
-
-* therm_channel with ptat_core_plain, the core without its leakage dummies
-.subckt therm_channel_plain VDDA VSSA PD VTH FLAG VPTAT VOUT OT_RAW
-XPDB PDB PD VDDA VSSA sg13g2_inv_1
-XSTART VDDA VSSA PD PDB PBIAS KICK DRIVE startup
-XBIAS VDDA VSSA PD PDB PBIAS KICK KICK DRIVE ptat_bias
-XCORE VDDA VSSA PBIAS VPTAT ptat_core_plain
-XBUF VDDA VSSA PD PDB PBIAS VPTAT VOUT VOUT buffer
-XCOMP VDDA VSSA PD PDB PBIAS VPTAT VTH FLAG OT_RAW comparator
-CW_PDB PDB VSSA 10f
-CW_PBIAS PBIAS VSSA 30f
-CW_KICK KICK VSSA 5f
-CW_DRIVE DRIVE VSSA 5f
-CW_VPTAT VPTAT VSSA 20f
-.ends therm_channel_plain
-
-VDDA VDDA 0 {vdd}
-VPD PD_SRC 0 0
-RPD PD_SRC PD 1k
-VVTH VTH_SRC 0 0.3
-RVTH VTH_SRC VTH 10k
-VFLAG FLAG_SRC 0 0
-RFLAG FLAG_SRC FLAG 1k
-XDUT VDDA 0 PD VTH FLAG VPTAT VOUT OT_RAW therm_channel_plain
-VSAMPLE SAMPLE 0 0
-VRESET RESET 0 0
-XLOAD 0 VOUT SAMPLE RESET CAP adc_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(VPTAT) v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.v3)
-+ v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.x4)
-+ v(xdut.xbias.na) v(xdut.xbias.vs1) v(xdut.pbias) v(xdut.xbias.r) v(xdut.kick)
-+ @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xcore.xms2.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc3.nsg13_lv_nmos[ids] @n.xdut.xcore.xms3.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc4.nsg13_lv_nmos[ids] @n.xdut.xcore.xms4.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
-dc temp -40 150 5
-
-* pair drain-source voltages and drain currents
-let vptat = v(VPTAT)
-let vds_ms1 = v(xdut.xcore.x1) - v(xdut.xcore.v1)
-let vds_ms2 = v(xdut.xcore.x2) - v(xdut.xcore.v2)
-let vds_ms3 = v(xdut.xcore.x3) - v(xdut.xcore.v3)
-let vds_ms4 = v(xdut.xcore.x4) - v(VPTAT)
-let vds_mc1 = v(xdut.xcore.v1)
-let vds_mc2 = v(xdut.xcore.v2) - v(xdut.xcore.v1)
-let vds_mc3 = v(xdut.xcore.v3) - v(xdut.xcore.v2)
-let vds_mc4 = v(VPTAT) - v(xdut.xcore.v3)
-let vds_mb1 = v(xdut.xbias.na) - v(xdut.xbias.vs1)
-let vds_mb2 = v(xdut.pbias) - v(xdut.xbias.r)
-let id_mc1 = @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids]
-let id_ms1 = @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
-let id_mc2 = @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids]
-let id_ms2 = @n.xdut.xcore.xms2.nsg13_lv_nmos[ids]
-let id_mc3 = @n.xdut.xcore.xmc3.nsg13_lv_nmos[ids]
-let id_ms3 = @n.xdut.xcore.xms3.nsg13_lv_nmos[ids]
-let id_mc4 = @n.xdut.xcore.xmc4.nsg13_lv_nmos[ids]
-let id_ms4 = @n.xdut.xcore.xms4.nsg13_lv_nmos[ids]
-let id_mb1 = @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
-let id_mb2 = @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
-wrdata tempsweep.txt vptat vds_ms1 vds_ms2 vds_ms3 vds_ms4 vds_mc1 vds_mc2 vds_mc3 vds_mc4
-+ vds_mb1 vds_mb2 id_mc1 id_ms1 id_mc2 id_ms2 id_mc3 id_ms3 id_mc4 id_ms4 id_mb1 id_mb2
-.endc
-.end
