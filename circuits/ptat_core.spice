@@ -11,7 +11,7 @@
 * lift
 * At ff and 150 C an lv nMOS at IC 0.1 needs VGS below zero, so with MC1's source on
 * VSSA no sink could hold G1. The lift tracks the loop's triode resistor and adds about
-* 1.1 Ut, proportional to T, under the stack.
+* 0.8 Ut, proportional to T, under the stack.
 XML L DRIVE VSSA VSSA sg13_lv_nmos w=24u l=20u ng=8
 
 * MS drains
@@ -24,7 +24,7 @@ XML L DRIVE VSSA VSSA sg13_lv_nmos w=24u l=20u ng=8
 * cell 1
 XMC1 V1 G1 L VSSA sg13_lv_nmos w=100.8u l=2u ng=28 ; IC under 0.1 at every corner, so G1 stays above VSSA
 XMS1 Y1 G1 V1 VSSA sg13_lv_nmos w=806.4u l=2u ng=224 ; 8 x MC1
-XMSC1 Z1 B1 Y1 VSSA sg13_lv_nmos w=42u l=2u ng=28 ; a sixteenth of MS1
+XMSC1 Z1 B1 Y1 VSSA sg13_lv_nmos w=42u l=2u ng=28 ; about a twentieth of MS1
 XMF1 VF Z1 F1 VSSA sg13_lv_nmos w=0.4u l=40u ng=1 ; strong inversion, keeps Z1 up at ff and 150 C
 XMPB1 VSSA V1 B1 B1 sg13_lv_pmos w=1.5u l=4u ng=1 ; own well, VSG sets Y1 - V1 with MSC1's VGS
 XMK1 F1 NS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 ; one core unit, mirrors MKD

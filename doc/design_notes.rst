@@ -2,7 +2,7 @@ Design notes
 ============
 
 These notes keep each design failure we met while making the first cut of the
-channel, with its cause and the fix. Figures come from schematic runs of
+channel and while revising its core and bias loop, with its cause and the fix. Figures come from schematic runs of
 ``signoff sim signoff/therm.toml BENCH --corner CORNER`` unless a note says otherwise.
 Only the note on the core layout has figures from an extracted layout.
 
@@ -24,7 +24,8 @@ The same effect bends the curve. The VDS of each saturated device falls as the g
 voltages drop with temperature, so its barrier-lowering share of the step falls too.
 The compensated core gives 4.64 C at typ, 2.35 C at slow and 34.0 C at fast
 (tempsweep, schematic), against 1.5 C. The uncompensated core gives about the same
-(4.63 C at typ), so junction leakage is not the cause there. This is open and listed as pending.
+(4.63 C at typ), so junction leakage is not the cause there. The revised core holds
+each saturated drain with a cascode (see Held drain voltages and a lift).
 Longer devices only reduce the effect slowly, and the reverse short-channel effect
 raises the threshold of long lv devices, which costs headroom at the hot end.
 
@@ -40,7 +41,8 @@ chain current in MC1 also rises from 2.9 uA at 27 C to 4.9 uA at 150 C at tt, mo
 the mu Ut^2 law of the loop gives, so the inversion level and the follower voltages
 move with temperature as well. This is the
 physics behind DR-1 of the plan's review, now in numbers. A fix needs a level shift
-that is not referred to VSSA, or a bottom cell lifted off VSSA. Open and pending.
+that is not referred to VSSA, or a bottom cell lifted off VSSA. The revised core stands
+on a triode lift (see Held drain voltages and a lift).
 
 Low-current state of the bias loop
 ----------------------------------
@@ -93,7 +95,8 @@ degenerate in weak inversion. Three changes were tried on a copy of the channel:
    and the nonlinearity was 5.05 C at typ, 4.04 C at slow and 20.7 C at fast (signoff
    run of the spec rows on the copy).
 
-None of them went into the design. The kick release is listed as pending.
+None of them went into the design. The redesigned loop releases its kick (see Bias loop
+with a driven gate line).
 
 Slow loop settling
 ------------------
@@ -127,8 +130,8 @@ block and measured with the same supply sweep at typ:
 
 None of them went into the design. A run that held the 8x pair device's drain at a fixed
 voltage with an ideal source kept the pair's step flat to 1 mV over the supply, so the
-drain voltage of that device is the main path. The row stays pending with its best
-figure of the kept design, 6.18 C.
+drain voltage of that device is the main path. The redesigned loop cascodes that drain
+(see Line sensitivity of the driven loop).
 
 Slow wake at ss and 150 C
 -------------------------
@@ -138,7 +141,8 @@ At ss, 1.08 V and 150 C the whole bias loop creeps after a wake: PBIAS falls fro
 about 10 us, and VPTAT follows it from 416 to 421 mV. VOUT is still 0.43 mV (about 0.5 C)
 from its DC value when SAMPLE rises, so the wake row has no value there. The loop's
 current is only loosely defined (see the line sensitivity above), so its slow mode has
-little restoring force. Open and pending.
+little restoring force. The redesigned loop has its own slow wake at 150 C (see Cycle
+operating point at 150 C).
 
 Power-down leakage
 ------------------
@@ -300,7 +304,256 @@ Each cell's step is at least Ut ln 9 at 8:1, so the ratios can't bring it back. 
 the lift (25u and 34u) brought the ratio under 1.2 but put fast at 14 and 53 C. A
 narrower B follower made typ 3.1 C. The next step is a lift that does not add to VPTAT,
 or a lower share of barrier lowering in the cells, before the loop's stability and the
-hot start-up are tuned. The circuits in `circuits/` are still the first cut's.
+hot start-up are tuned. The design we kept follows in the next notes.
+
+Held drain voltages and a lift
+------------------------------
+
+The core in ``circuits/ptat_core.spice`` holds each MS drain with a cascode and stands on
+a triode lift, as in the attempt above, with these changes from the attempt's runs:
+
+* MC1 and MS1 are 0.6 times their first width, so IC stays under 0.09 and G1 sits higher
+  for the same lift. The lift device is 24u/20u (16.8u/20u in the attempt), about 0.8 Ut
+  with the new bias loop.
+* The followers are long strong-inversion devices (0.4u/40u for cell 1, 0.4u/20u for
+  cells 2 and 3, 0.6u/16u for cell 4), so Z(k) stays above Y(k) at ff and 150 C. With
+  0.4u/16u the cascodes of cells 1 and 2 went into triode there, Y fell with Z, and s1
+  bowed by 0.5 mV (fast).
+* The cascodes of cells 1 to 3 are a sixteenth of their MS, and the B followers of cells 2
+  to 4 are 12u/1u, which leaves every MS 5.2 Ut or more.
+* Cell 1's cascode gate B1 comes from a PMOS follower of V1 (next note).
+* Each cell has a 0.3 pF MIM capacitor from Z(k) to G(k) (the note after next).
+
+Runs at commit 373fcdd, schematic unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - nonlinearity_c (tempsweep)
+     - 0.73
+     - 0.62
+     - 0.99
+   * - nonlinearity_c, extracted core (make core-layout)
+     - 0.73
+     - 0.62
+     - 1.00
+   * - slope, mV/K (tempsweep)
+     - 1.043
+     - 1.016
+     - 1.039
+   * - min_vds_ut (tempsweep)
+     - 5.68
+     - 5.41
+     - 5.40
+   * - max_ic (tempsweep)
+     - 0.090
+     - 0.087
+     - 0.088
+
+At ff, 1.08 V the nonlinearity is 0.76 C, min_vds_ut 5.23 and max_ic 0.086. With the
+attempt's bias loop the same core gave 0.16, 0.31 and 0.29 C. The new loop runs about
+30 % more current, its current rises 20 % from -40 to 150 C, and the lift and the upper
+cells now bow by 0.2 to 0.5 mV each at fast. We have not traced that further.
+
+Cell 1's cascode gate
+---------------------
+
+The attempt drove MSC1's gate from cell 2's B2. That works in DC, but a probe of cell 2's
+local loop then read a loop gain of -45 at DC (core_cells, typ, -40 C): with cell 2's loop
+broken, cell 1's loop closes a positive path through B2, V1 and MC2. A current pulse into
+G2 settled back in about 3 us, so the channel itself was stable, but no phase margin can
+be read from such a probe. B1 from cell 1's own follower of Z1 (as in cells 2 to 4) let Y1
+fall with G1 when hot, and the fast nonlinearity grew to 0.93 to 1.15 C for every follower
+size we tried (2u/4u, 1u/4u, 2u/8u and 4u/4u). A PMOS follower of V1 (1.5u/4u in its own
+well) holds B1 at V1 plus its VSG, so Y1 - V1 is that VSG less MSC1's VGS, 6 to 7 Ut, and
+nothing ties it to G1.
+
+Local loops of the core cells
+-----------------------------
+
+Each cell is a loop: Z(k), the follower, G(k), MS(k) and back to Z(k). Without
+compensation cell 1 had 23 degrees at -40 C and 29 to 39 degrees at 150 C, and cells 2 to
+4 had 39 to 66 degrees (core_cells at typ and fast). Cell 1 has two poles far below its
+crossing, at Z1, a node of very high resistance, and at G1, where a follower of one core
+unit drives several pF of gate. Capacitance on Z(k) alone (1 to 3 pF) or on G(k) alone
+(2 and 5 pF) made the margins worse. A 0.3 pF MIM capacitor from each Z(k) to its G(k)
+splits the two poles, as in a Miller amplifier. The worst margin is now 60.5 degrees and
+the slowest time constant 0.60 us (core_cells at every corner at -40 and 150 C, at commit
+373fcdd).
+
+VPTAT above 0.93 mV/K
+---------------------
+
+With the drain voltages held, VPTAT is 1.10 to 1.14 times 0.93 mV/K times T (0.24 V at
+-40 C and 0.44 V at 150 C, tempsweep at typ, slow and fast). The benches print figures up
+to 1.25 times. The step of a cell is at least Ut ln 9 (one MS unit per MC unit) and
+barrier lowering at a held VDS raises it further, so at 8:1 four cells cannot reach
+0.93 mV/K with a lift under them. We tried:
+
+* A wider lift device (28u) with cell 1 at half its first width: 1.13 to 1.16 times with
+  the attempt's loop, but 1.44 C at ff, 1.08 V (G1 too near VSSA).
+* Current sinks on V1 to V3 that take the upper cells' current out of each MC, so each
+  cell runs at one MS unit per MC unit (0.79 mV/K on paper). The sinks' reference diode
+  runs at a VGS near zero at ff and 150 C and is not saturated there, so the sinks drew
+  1.5 to 1.7 times their unit and the stack collapsed above 110 C.
+
+VPTAT's level is listed as open.
+
+Leakage compensation in the held-VDS core
+-----------------------------------------
+
+The first cut's dummies put junction on every node in proportion to its current. In a
+Vittoz stack that does not cancel. Leakage at V(k) takes current out of MC(k) and lowers
+its step, leakage on the MS drain side raises that step but also reaches every MC below,
+and the lift loses the current of every leak. On the held-VDS core with the attempt's
+loop, dummies on V1 to VPTAT (20 of 12u/2u each) took the fast nonlinearity from 0.44 to
+0.70 C and VPTAT at 150 C down by 0.6 mV. Dummies on Y1 (80 of 12u/2u) moved VPTAT at
+150 C by -0.05 mV, because the lift lost more than cell 1 gained. Returning the V nodes'
+leakage through a PMOS mirror from a matched dummy junction over-compensated by 1.2 to
+4 mV at 150 C, because at the nA level the mirror's own off current is larger than the
+dummy's junction current. The core is therefore built without compensation devices, and
+the uncompensated reference bench went with them. From the V-node dummy run, the core's
+own junctions cost about 0.3 mV at ff and 150 C. Listed as open.
+
+Bias loop with a driven gate line
+---------------------------------
+
+The notes above on the bias loop describe the first cut's. The attempt's loop (triode
+source lifts, cascoded pair drains, 2u/12u unit) had a dead state of its own: with PBIAS
+at VDDA the cascode gate VC had no current, so the pair stayed off. After a supply ramp at
+typ and -40 C VPTAT sat at 0.38 V against 0.26 V. The kick now pulls PBIAS down into
+DRIVE, which lifts every copy and the triode gate together.
+
+The attempt's gate diode MD (0.9u/20u against a 1.1u MR) was only in moderate inversion
+at ss and -40 C, and MR was near saturation. The 8x branch then asked for 1.05 to 1.08
+times the copy current at half the operating current, so the loop had almost no
+restoring force. MD near IC 20 fixes this: the loop alone gives 1.10 to 1.17 from a
+thousandth to a half of the operating current (loop_alone at every corner at -40 and
+150 C). A narrower MD gives more, but DRIVE then leaves the two-unit copy XPC 0.2 V at
+150 C and 1.08 V, and the loop current moved 12 to 24 % over the supply.
+
+With a diode on PBIAS the loop kept a mode of 13 to 22 us after a wake. The gate line
+carries about 16 pF of copies, and a 2u/12u diode at 0.5 uA gives only about 4 uS. A
+four-unit diode with a 32x pair took this only to 8 to 11 us. So the 8x copy now feeds
+node X, which integrates against the 8x current, and a follower drives PBIAS. The slow
+mode is then 4.2 to 5.4 us. 0.3 pF on X left 29 degrees at the pair gate and 1.5 pF
+slowed the wake, so X has 0.9 pF. D1 has 0.9 pF as the dominant pole of the pair-gate
+loop.
+
+The first release reference of the kick was an nMOS copy of MD. The kick current flows
+into DRIVE, so it raised its own reference and throttled itself to 0.1 uA, and PBIAS fell
+at 6 mV/us. The reference is now two long nMOS against two PMOS copies.
+
+In the channel, MB2 kept only 4.4 to 4.9 Ut of VDS (tempsweep), so the cascode XMK2 went
+from 16u/8u to 32u/8u, which gives 5.2 Ut or more.
+
+Line sensitivity of the driven loop
+-----------------------------------
+
+The loop multiplies every copy's drain error. Copies at fixed drain voltages moved the
+loop current 5 to 20 %, mostly XPA, XPC and the 8x cascode. That cascode ran out of
+headroom at 150 C, because the strong-inversion VC diode stays flat while the cascode's
+own VGS falls. We made XPB, XPA and XPC series pairs, lengthened the pair to L 4u and
+the cascode to 16u/8u, and widened the VC diode to 0.7u/12u. Two units injected into R
+then brought the loop to 0.9 to 1.4 % at 27 C (a supply sweep of the bias loop alone).
+Once the gate line was driven, the same injection made the pair-gate loop positive at DC:
+phase margin fell to 24 to 43 degrees cold, and with 0.2 pF on X the loop ran a limit
+cycle after a wake. Without the injection the loop current moves 1.63 to 1.85 % at 27 C.
+
+The channel's line figure is 1.13 C at typ, 3.27 C at slow and 0.73 C at fast (line,
+commit 373fcdd), far better than the first cut's 6.18 C but still over 0.5 C. At slow
+and 1.08 V the copies into Z3 and Z4 keep only 0.15 to 0.17 V, so they are near triode and
+cell 4's current falls 14 %. The 2u/12u unit at about 0.4 uA needs about 0.27 V. A
+4u/12u unit in every block gave 0.90, 1.96 and 0.81 C, but moved the loop current 2 %
+and raised the nonlinearity to 1.0, 0.54 and 1.32 C, so it was not kept. Listed as open.
+
+Cycle operating point at 150 C
+------------------------------
+
+With the driven gate line, the cycle transient's operating point failed every stepping
+method at 150 C. ngspice then fell back to a transient operating point that left VPTAT
+about 7 mV high and drifting, so the bench refused the run. With ``.option rshunt=1e12``,
+as the other channel decks have, it converges.
+
+At 150 C the loop then overshoots after a wake. At typ, MB1's current goes to 0.79 uA at
+16 us against 0.48 uA final, PBIAS dips to 0.52 V against 0.64 V, and 24 us after the wake
+the current is still 6 % off, so VOUT is 2 mV from final when SAMPLE rises. Wake-up has
+no value at 150 C, the sample error is 1.44 C at typ and 0.94 C at fast, and typ gives
+one wrong flag (cycle, commit 373fcdd). At -40 C the wake takes 17.6 to 19.6 us. Listed as
+open.
+
+Slope spread by device group
+----------------------------
+
+``tools/mismatch_groups.py`` runs tempsweep over 30 mismatch samples with one device
+group's mismatch switched off (mm_ok = 0) at a time. ngspice draws no random number for a
+device with mm_ok = 0, so every device after the group gets other draws than in the full
+run, and the rows are separate sets of samples. Only large differences count. Sigma of
+each figure at typ (commit 373fcdd plus the script's note):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group off
+     - rise_mv
+     - fall_mv
+     - slope, mV/K
+   * - none
+     - 0.270
+     - 0.191
+     - 0.00254
+   * - core pairs MC, MS
+     - 0.250
+     - 0.534
+     - 0.00256
+   * - core cascodes
+     - 0.244
+     - 0.157
+     - 0.00220
+   * - core followers
+     - 0.248
+     - 0.195
+     - 0.00248
+   * - core sinks
+     - 0.241
+     - 0.150
+     - 0.00221
+   * - core PMOS copies
+     - 0.267
+     - 0.190
+     - 0.00252
+   * - core lift
+     - 0.257
+     - 0.183
+     - 0.00245
+   * - bias loop
+     - 0.057
+     - 0.079
+     - 0.00071
+
+The bias loop sets most of the spread at typ: it feeds the lift through DRIVE and the
+follower currents that set every MS drain. At slow every group takes off a similar part
+(rise 0.177 mV with none off, 0.088 to 0.121 mV with one group off) except the PMOS copies,
+which change nothing. The first cut's 1.7 % slope spread is now 0.24 % at typ, 0.19 % at
+slow and 0.20 % at fast, and the rise and fall spreads are 0.18 to 0.27 mV against
+0.67 mV (tempsweep, 30 samples).
+
+Range crossings
+---------------
+
+We ran every channel bench at twelve crossings of the ranges (``make crossings``, tables
+in ``doc/crossings.rst``, commit 373fcdd). The core holds everywhere: the nonlinearity is
+0.47 to 0.88 C, min_vds_ut 5.23 or more and max_ic 0.094 or less, the worst headroom at ff,
+1.08 V, 150 C. Both loops keep their margins and start-up stays under 11 us. Line misses
+at every crossing (0.51 to 7.49 C, the loop current moving 1.66 to 3.87 %), worst at ss and
+fs at 1.08 V. The cycle bench gives no wake-up time at every crossing at 150 C, nor at
+sf, 1.32 V, -40 C and with typical transistors and either set of passives at 27 C, because
+of the same slow wake of the bias loop as at the corners. The sample error reaches 1.70 C
+(sf, 1.32 V, 150 C), with one wrong flag there.
 
 Buffer offset drift over mismatch
 ---------------------------------
@@ -342,7 +595,28 @@ devices get a larger gate-to-contact distance.
 The edge dummies of the pair rows sit on their own diffusion, tied to VSSA. A dummy
 finger on the end strip would add junction to a core node, or a leaking off channel.
 
-Magic puts one lump of each compensated node's diffusion on one of its dummies, so the
-extracted netlist holds 2981 um^2 of n+ junction against 1505 um^2 drawn. At today's
-currents this moves the fast nonlinearity from 33.94 to 33.97 C (core_alone_tempsweep,
-extracted). Open and pending.
+Magic still puts one lump of diffusion on a single device, now a VSSA edge dummy (as =
+1043 um^2 on a device whose every terminal is VSSA), where it does nothing. The other nets
+carry 817 um^2 of n+ junction in the extracted netlist, against 949 um^2 of n+ source and
+drain drawn in all (make core-layout on the held-VDS core).
+
+A row with an odd number of MC fingers can't be one diffusion that reads the same from
+both ends, because only an MC finger can follow a V(k-1) strip. The odd MC finger of cell 2
+therefore stands alone in the middle of its row, between two mirrored pieces.
+
+The generator gives a guarded device a FIXED_BBOX on the ring's centre line, and getcell
+puts that corner on the box, not the well's. XMPB1 landed 0.46 um off and its stubs missed
+its strips. LVS left B1 and V1 unmatched, and DRC gave NW.d, M1.b and M2.d errors. The
+script now moves each instance after getcell so that its whole outline lands where the row
+expects it. The Metal1 bridge from XMPB1's source strip to its ring first sat at mid height
+and left a 0.15 um notch against the strip's via pad (M1.b). It now covers the strip from
+the bottom of its Metal1 up to the middle of the diffusion. At the generator's own spacing
+the ring's Metal1 would be 0.14 um from our gate via pad, so guarded devices get
+set_y_to_guard 0.7 um.
+
+Tcl's expr kept 42u as the integer 42, so 42/28 gave 1 um fingers for XMSC1 (LVS: W=28
+against 42). The unit factors are now floating point.
+
+Each MIM capacitor's top plate is brought down outside its bottom plate. A TopMetal1 tab
+leads to TopVia1 on a Metal5 island 1.4 um from the bottom plate, then through Via4 and
+Metal4 to its own Metal3 track. The kit's deck accepts the tab crossing the MIM edge.

@@ -2,8 +2,10 @@ Design review
 =============
 
 This table follows each finding of the plan's review (DR-1 to DR-11) and of its second
-reading (R2-1 and R2-2) through the design. The status is that of the first cut on
-schematics. Figures name the bench and corner that made them.
+reading (R2-1 and R2-2) and of the review of the revision (RV-1 to RV-5) through the
+design. The status of DR-1 to DR-11 is that of the first cut on schematics, and that of
+R2-1 and RV-1 to RV-5 is that of the revised core and bias loop at commit 373fcdd. Figures
+name the bench and corner that made them.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +116,10 @@ schematics. Figures name the bench and corner that made them.
      - A drawn ptat_core with DRC and LVS, a configuration of kind analog, and every
        temperature sweep on the freshly extracted core, failing if it is missing.
      - tempsweep on the extracted core
-     - Not built yet. The layout, its configuration and the extracted sweep are pending;
-       until then every nonlinearity figure is stated as schematic.
+     - Partly. The core is drawn, and make core-layout gives DRC 0, an LVS match and
+       0.73, 0.62 and 1.00 C on the extracted core (core_alone_tempsweep). The channel's
+       configuration still simulates the schematic core, because tempsweep probes the
+       pair devices by name. Pending.
    * - R2-2
      - Trim errors printed as magnitudes understate their 3-sigma spread.
      - medium
@@ -132,11 +136,13 @@ schematics. Figures name the bench and corner that made them.
        and a time constant under 1 us at ff and 150 C.
      - Device sweep at ff and 150 C, and the copy of the channel in Design notes,
        Bottom cell at ff and 150 C
-     - Open. The comparison ruled out the drive and the higher inversion level, because
-       G1 must sit at or below 0 V for IC under 0.1. The lift was built on a copy and
-       met min_vds_ut and max_ic at every corner, but it raised VPTAT out of the
-       benches' 25 % window, so it was not kept. No cell is driven or lifted, so there
-       is no local loop-gain figure.
+     - Done with a lift. The comparison ruled out the drive and the higher inversion
+       level, because G1 must sit at or below 0 V for IC under 0.1. The kept core stands
+       on a triode lift of about 0.8 Ut. Every cell loop keeps 60.5 degrees or more and a
+       time constant of 0.60 us or less (core_cells at every corner at -40 and 150 C),
+       and min_vds_ut and max_ic hold at every corner and at ff, 1.08 V (rows
+       pair_headroom and pair_inversion). VPTAT is 1.10 to 1.14 times 0.93 mV/K times T,
+       listed as open.
    * - RV-2
      - Barrier lowering, not MS1's headroom, makes most of the bow at typ and slow.
      - high
@@ -146,9 +152,9 @@ schematics. Figures name the bench and corner that made them.
        and ms_vds_bow_mv
      - Confirmed. With ideal current sources, an ideal held VDS of 0.2 V gave 0.25 C at
        tt, against 6.8 C with the follower's VDS, and four-times-longer MS devices gave
-       6.0 C. Real cascodes on a copy gave 0.23, 0.44 and 3.10 C at typ, slow and fast.
-       Not kept, for the slope reason of RV-1. The first cut's circuits stand, and the
-       nonlinearity stays pending.
+       6.0 C. The kept core holds every MS drain with a cascode and gives 0.73, 0.62 and
+       0.99 C at typ, slow and fast (tempsweep), and 0.76 C at ff, 1.08 V. The bow per
+       cell is 0.1 to 0.5 mV at fast, so the 0.2 mV budget is not met everywhere.
    * - RV-3
      - A 3 % loop-current bound uses the whole line budget before the copies and
        followers.
@@ -156,9 +162,9 @@ schematics. Figures name the bench and corner that made them.
      - The loop current moves 1.5 % or less over the supply, and the copy and follower
        terms are budgeted.
      - line at typ, slow and fast
-     - Open. Cascoded pair drains and 2u/12u PMOS units brought the loop current's move
-       from 47 % to 2.9 % (DC sweep of the bias block at typ, on a copy), but not under
-       1.5 %. Not kept with the rest of the copy. line_c stays 6.18 C at typ.
+     - Open. The redesigned loop moves 1.71, 1.85 and 1.63 % at typ, slow and fast
+       (line), against 47 % in the first cut. line_c is 1.13, 3.27 and 0.73 C; at slow
+       the top cells' copies are near triode at 1.08 V. Pending.
    * - RV-4
      - The slope spread was blamed on the PMOS copies, which can only shift a step by a
        constant.
@@ -166,8 +172,9 @@ schematics. Figures name the bench and corner that made them.
      - Mismatch is switched off one device group at a time. rise_mv and fall_mv are
        held at a sigma of 0.67 mV over 30 samples at each corner.
      - tempsweep rise_mv and fall_mv with 30 samples
-     - Not run yet. tempsweep prints rise_mv and fall_mv. The project rows and the
-       group-by-group runs are pending.
+     - Done. The rows rise_spread and fall_spread give 0.18 to 0.27 mV at every corner.
+       The group-by-group runs (Design notes, Slope spread by device group) show the
+       bias loop as the main source at typ, and the slope spread is 0.19 to 0.24 %.
    * - RV-5
      - The crossing list named ff at 1.08 V and -40 C, while the hardest case is ff at
        1.08 V and 150 C.
@@ -175,4 +182,5 @@ schematics. Figures name the bench and corner that made them.
      - The crossings are ff at 1.08 V and 150 C, ss at 150 C, sf, fs, and passives
        against transistors.
      - Crossings document
-     - Not run yet. Pending.
+     - Machinery built (make crossings, doc/crossings.rst), run on the revised design
+       at commit 373fcdd. The results are in the crossings document and pending.

@@ -2,7 +2,9 @@
 """Mismatch spread of a bench with the mismatch of one device group switched off at a time.
 
 Each group runs on a copy of the project whose matching instances carry mm_ok=0, with the
-same fixed seeds, so the rows of the table differ only in that group.
+same fixed seeds. ngspice draws no random number for a device with mm_ok=0, so every
+device after the group in the netlist gets other draws than in the full run. The rows
+are therefore separate sets of samples, and only large differences between them count.
 """
 
 import argparse

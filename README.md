@@ -2,16 +2,17 @@
 
 scion-therm is a duty-cycled junction-temperature sensor channel for an automotive
 motor-control chip on IHP SG13G2. A resistorless MOS PTAT core gives about
-0.85 mV/K, a unity-gain buffer drives it onto the chip ADC's sample capacitor, and a
+1.04 mV/K, a unity-gain buffer drives it onto the chip ADC's sample capacitor, and a
 comparator with hysteresis raises an over-temperature flag against a threshold from
 outside. A small controller wakes the channel, waits for it to settle, strobes the ADC,
 latches the flag and puts the channel back to sleep. Every device is an sg13_lv device,
 and the channel runs from 1.08 to 1.32 V over -40 to 150 C.
 
-This is the first cut: every block is a hand-written schematic that works at the
-typical corner, every bench of the specification's rows is in place, and every miss is
-listed in `signoff/pending`. The PTAT core is drawn in Magic Tcl; every other block is
-still a schematic.
+The core and the bias loop have been revised since the first cut. The core's saturated
+pair devices sit on cascodes that hold their drain voltages, and the stack stands on a
+triode lift so that the bottom cell stays in weak inversion at ff and 150 C. The bias
+loop drives its gate line with a follower. Every block is a hand-written schematic,
+the PTAT core is also drawn in Magic Tcl, and every miss is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,9 +21,9 @@ still a schematic.
        │              │                 │                  │
    ┌───┴────┐   ┌─────┴──────┐    ┌─────┴─────┐      ┌─────┴──────┐
 PD─┤startup ├──►│ ptat_bias  │───►│ ptat_core ├─VPTAT┤  buffer    ├─VOUT─► ADC (1 kohm, switch, 2 pF)
-   │        ├──►│ mirror loop│    │ 4 cells + │  │   └────────────┘
-   └────────┘   │ triode MOS │    │ dummies   │  │   ┌────────────┐
-  KICK, DRIVE   │ Miller cap │    └───────────┘  └───┤ comparator ├─OT_RAW─┐
+   │        ├──►│ mirror loop│    │ 4 cells on│  │   └────────────┘
+   └────────┘   │ triode MOS │    │ a lift    │  │   ┌────────────┐
+  KICK, DRIVE   │ driven line│    └───────────┘  └───┤ comparator ├─OT_RAW─┐
                 └─────┬──────┘  PBIAS ──────────────►│ hysteresis │◄─VTH   │
                       └──────────────────────────────┤            │◄─OT_FLAG
                                                      └────────────┘        │
@@ -40,48 +41,55 @@ ends.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Nonlinearity | 1.5 C | 4.64 C typ, 2.33 C slow, 34.0 C fast (missed) | tempsweep, CI run |
-| Nonlinearity, uncompensated core | 1.5 C, own stretch row | 4.63 C typ, 2.34 C slow, 33.9 C fast (missed) | tempsweep_plain, CI run |
-| Nonlinearity, drawn core (extracted) | 1.5 C, own row | 4.69 C typ, 2.33 C slow, 34.0 C fast (missed) | core_alone_tempsweep, `make core-layout` |
-| Slope | about 0.93 mV/K | 0.846 typ, 0.827 slow, 0.801 fast mV/K | tempsweep, CI run |
-| Pair headroom (min VDS / Ut, 5 needed) | plan | 4.95 typ, 6.78 slow, 0.74 fast | tempsweep, CI run |
-| Pair inversion (max IC, under 0.1) | plan | 0.097 typ, 0.068 slow, 0.119 fast | tempsweep, CI run |
-| Wake-up | 20 us | 14.5 us typ; at most 18.9 us over the corners at -40 and 150 C; no value at slow and 150 C (missed) | cycle, CI run |
-| One cycle at typ, sample error | 0.5 C | 0.045 C | cycle, `make typ` |
-| Sample error at every corner | 0.5 C | at most 0.42 C (fast, 150 C) | cycle, CI run |
-| Flag decisions | 0 wrong | 0 | cycle, CI run |
-| Active current | 25 uA | 10.4 uA | cycle at typ, CI run |
-| Power-down current at 150 C | 1 uA | at most 0.185 uA (fast) | cycle, CI run |
-| Line sensitivity | 0.5 C | 6.18 C typ, 5.79 to 6.18 C over the corners (missed) | line, CI run |
-| Core loop phase margin | 45 deg | 88.0 to 94.7 deg | core_loop, CI run |
-| Buffer phase margin | 45 deg | 70.9 to 95.3 deg | buffer_loop, CI run |
-| Start-up after the ramp | 20 us | 0 to 11.8 us | startup, CI run |
-| Hysteresis, wrong flags | 0, own row | 0 | hysteresis, CI run |
-| Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench, CI run |
-| Buffer offset drift, -40 to 150 C | about 0.16 mV of the error budget | under 0.04 mV without mismatch; over 30 samples 0.33 mV mean, 0.94 mV worst at typ (missed, no row yet) | buffer_offset, `signoff sim --samples 30` |
+| Nonlinearity | 1.5 C | 0.73 C typ, 0.62 C slow, 0.99 C fast; 0.76 C at ff, 1.08 V | tempsweep, signoff sim at commit 373fcdd |
+| Nonlinearity, drawn core (extracted) | 1.5 C, own row | 0.73 C typ, 0.62 C slow, 1.00 C fast | core_alone_tempsweep, `make core-layout` at commit 373fcdd |
+| Nonlinearity stretch | 0.75 C | met at typ and slow, missed at fast (0.99 C) | tempsweep |
+| Slope | about 0.93 mV/K | 1.043 typ, 1.016 slow, 1.039 fast mV/K (VPTAT 1.10 to 1.14 times 0.93 mV/K times T, open) | tempsweep |
+| Pair headroom (min VDS / Ut) | 5, own row | 5.68 typ, 5.41 slow, 5.40 fast, 5.23 at ff, 1.08 V | tempsweep |
+| Pair inversion (max IC) | 0.1, own row | 0.090 typ, 0.087 slow, 0.088 fast, 0.086 at ff, 1.08 V | tempsweep |
+| Rise and fall spreads, 30 samples | sigma 0.67 mV, own rows | rise 0.27, 0.18, 0.23 mV; fall 0.19, 0.23, 0.18 mV (typ, slow, fast) | tempsweep, 30 samples |
+| Core cell loops | 45 deg and 1 us, own rows | 60.5 deg or more, 0.60 us or less | core_cells, every corner at -40 and 150 C |
+| Wake-up | 20 us | 19.6, 17.6, 18.0 us at -40 C (typ, slow, fast); no value at 150 C (missed) | cycle, signoff sim at commit 373fcdd |
+| Sample error | 0.5 C | at most 0.095 C at -40 C; 1.44 C typ, 0.18 C slow, 0.94 C fast at 150 C (missed) | cycle |
+| Flag decisions | 0 wrong | 0, except 1 at typ and 150 C (missed) | cycle |
+| Active current | 25 uA | 14.6 to 18.7 uA over the corners, -40 and 150 C | cycle |
+| Power-down current at 150 C | 1 uA | at most 0.22 uA (fast) | cycle |
+| Line sensitivity | 0.5 C | 1.13 C typ, 3.27 C slow, 0.73 C fast (missed) | line |
+| Bias loop current over the supply | 1.5 %, own row | 1.71 % typ, 1.85 % slow, 1.63 % fast (missed) | line |
+| Bias loop alone, 8x over 1x current | 1.1, own row | 1.10 to 1.17 | loop_alone, -40 and 150 C |
+| Triode gate headroom | 0.15 V, own row | 0.30 to 0.77 V | loop_alone, -40 and 150 C |
+| Start-up kick left once the loop runs | 0.1 %, own row | at most 5.2e-4 % | startup, -40 and 150 C |
+| Start-up after the ramp | 20 us | 2.8 to 10.8 us | startup |
+| Core loop phase margin | 45 deg | 48.6 to 115.8 deg | core_loop |
+| Buffer phase margin | 45 deg | 61.4 to 77.0 deg | buffer_loop |
+| Hysteresis, wrong flags | 0, own row | 0 | hysteresis |
+| Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench |
+| Buffer offset drift, -40 to 150 C | about 0.16 mV of the error budget | 0.94 mV worst at typ over 30 samples with the first cut's bias (no row yet) | buffer_offset |
 | Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
+
+Unless a row names another run, the figures come from `signoff sim signoff/therm.toml BENCH
+--corner CORNER` on the schematic netlists at commit 373fcdd, at -40 and 150 C where a row
+asks for both ends. None is from the model.
 
 ![VPTAT over temperature at the three corners](doc/figures/vptat.png)
 
 ![Two conversions at typ](doc/figures/cycle_typ.png)
 
-Both plots are made by `tools/plot_curves.py` from the tables of the CI run. The slow curve
-bends near 50 C, inside the range where the start-up kick lets go of the loop (each kick
-device passes 84 nA at -40 C and 4 pA at 55 C at slow).
+Both plots are made by `tools/plot_curves.py` from the tables of the CI run.
 
-Open problems of this cut, each with its figure, are in `signoff/pending`. The largest
-are the nonlinearity (barrier lowering in the pair devices, and MS1 out of saturation at
-ff and 150 C), the line sensitivity (the bias loop current follows the supply), and the
-start-up kick, which is not fully released at -40 C and holds the loop up at ss there.
+Open problems, each with its figure, are in `signoff/pending`. The largest are the bias
+loop's wake at 150 C (it overshoots and its tail is still 6 % off when SAMPLE rises), the
+line sensitivity (the loop current still moves 1.6 to 1.85 % over the supply, and at slow
+the top cells' copies are near triode at 1.08 V), VPTAT's level, which the lift raises to
+1.10 to 1.14 times 0.93 mV/K times T, and the leakage compensation, which the held-VDS core
+does not have (see `doc/design_notes.rst`).
 
 The cycle bench converts volts to C with the slope that its own DC sweep fits at that
-corner (0.846, 0.827 and 0.801 mV/K at typ, slow and fast).
-A version of the core with cascodes that hold each saturated device's VDS, on a triode
-lift, gave 0.23, 0.44 and 3.10 C of nonlinearity on a copy. It was not kept, because its
-VPTAT came out at about 1.2 times 0.93 mV/K times T (see `doc/design_notes.rst`, Held VDS
-and a triode lift).
-The device data behind the sizing are in `doc/device_data.rst`, the design failures met
-so far in `doc/design_notes.rst` and the review table in `doc/design_review.rst`.
+corner. The device data behind the sizing are in `doc/device_data.rst`, the design
+failures met so far in `doc/design_notes.rst`, the review table in
+`doc/design_review.rst`, and the runs at the range crossings (sf and fs at both ends of
+supply and temperature, ss and ff at 1.08 V and 150 C, typical transistors with bcs and
+wcs passives) in `doc/crossings.rst`, made by `make crossings`.
 
 ## Getting started
 
@@ -103,13 +111,17 @@ While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
 | `make typ` | the cycle bench at typ, 27 C (and the rows' -40 and 150 C points) |
 | `make corners` | the cycle bench at every corner at -40 and 150 C |
 | `make tempsweep CORNER=slow` | VPTAT from -40 to 150 C at one corner |
-| `make build` | the uncompensated core and the controller's gate netlist and co-simulation model |
+| `make build` | the controller's gate netlist and co-simulation model, and the core's GDS |
 | `make unit` | the unit tests |
 | `make test` | build, unit tests and `signoff run` on each configuration in `signoff/` |
 | `make controller-bench` | the self-checking Icarus bench of the controller |
 | `make core-layout` | draws the core with Magic and signs it off alone: DRC, LVS, extraction and the core_alone_tempsweep |
 | `make core-layout-figure` | the core layout picture, from the GDS |
 | `make kit-rules` | our own LU.b and wide-line space check of the drawn core (`GDS=... CELL=...` for another layout) |
+| `make crossings` | every channel bench at the twelve range crossings of `crossings/therm.toml`, outside CI, into `doc/crossings.rst` |
+
+`python3 tools/mismatch_groups.py --corner typ` runs tempsweep over 30 mismatch samples with
+one device group's mismatch switched off at a time (about a minute on 8 cores).
 
 Still to come: `make model CORNER=...` (trimmed error over temperature and mismatch).
 
@@ -120,32 +132,35 @@ wires the leaves and makes PDB with a kit inverter.
 
 | Cell | Ports | Change from the plan |
 |---|---|---|
-| `ptat_bias` | VDDA VSSA PD PDB PBIAS FOLLOW GATE DRIVE | FOLLOW and GATE are the two ends of the loop, joined in `therm_channel`, so the core_loop bench can break the loop there. DRIVE is the gate of the triode resistor, which needs its own kick. |
-| `ptat_core` | VDDA VSSA PBIAS VPTAT | none |
-| `startup` | VDDA VSSA PD PDB PBIAS KICK DRIVE | KICK and DRIVE are the two kick outputs, because the loop has a second dead state with the triode resistor off. |
+| `ptat_bias` | VDDA VSSA PD PDB PBIAS FOLLOW GATE DRIVE | FOLLOW and GATE are the two ends of the pair-gate loop, joined in `therm_channel`, so the core_loop and loop_alone benches can break the loop there. PBIAS is driven by a follower from the 8x drain, not by a diode. DRIVE is the gate of the triode resistors and their 0.48u/20u diode. |
+| `ptat_core` | VDDA VSSA PBIAS DRIVE VPTAT F1 F2 F3 F4 G1 G2 G3 G4 | DRIVE gates the triode lift under the stack. Each follower output F(k) and its gate line G(k) are joined in `therm_channel`, so the core_cells bench can break each cell's loop. |
+| `startup` | VDDA VSSA PD PDB PBIAS KICK DRIVE | PD and KICK are not used. The kick pulls PBIAS into DRIVE until two PMOS copies outrun a fixed reference. |
 | `buffer` | VDDA VSSA PD PDB PBIAS INP INN OUT | INN is joined to OUT in `therm_channel`, so the buffer_loop bench can break the loop for its probe. |
 | `comparator` | VDDA VSSA PD PDB PBIAS INP INN FLAG OUT | none |
 | `therm_channel` | VDDA VSSA PD VTH FLAG VPTAT VOUT OT_RAW | top of the analog channel |
 | `therm_ctrl` | CLK RST_N START SETTLE[6:0] OT_RAW PD SAMPLE OT_FLAG READY | `rtl/therm_ctrl.sv` on VDDD |
 
-`ptat_core_plain` is made at build time from `circuits/ptat_core.spice` by
-`tools/make_core_plain.py`, which drops the leakage-compensation dummies.
-
 ## Core layout
 
 `layout/ptat_core.tcl` places the kit's Magic device generators for the core and wires
 them with its own metal. Each pair row repeats an 18-finger period (MC, 16 MS fingers, MC),
-so every period is its own common centroid, and ends in dummy fingers on VSSA. The PMOS
-copies sit in a point-symmetric grid inside a ring of dummy stacks, and the compensation
-dummies are spread evenly along one row. The core measures 150.8 x 245.3 um (36,983 um^2),
-with no DRC error in the kit's deck, an LVS match, and no LU.b or wide-line space error
-in our own check (`make core-layout`, `make kit-rules`). It is the first cut's core.
+so every period is its own common centroid, and ends in dummy fingers on VSSA. Cell 2 has
+13 units, so its middle row holds five, and the odd MC finger stands alone in the middle
+between two mirrored pieces. The lift, cascodes, followers, sinks and the PMOS follower
+XMPB1 fill the rows above. XMPB1 sits in its own well, whose guard ring is on B1. The PMOS
+copies sit in a grid inside a ring of dummies. The 18 stacks are point-symmetric about its
+centre, and the eight single follower copies take the row ends. The four MIM capacitors
+sit in a row on top. Every instance is placed unrotated, and every copy runs from VDDA on
+its left. The core measures 49,013 um^2, with no DRC error in the kit's deck, an LVS match
+and no LU.b or wide-line space error in our own check (`make core-layout` and
+`make kit-rules` at commit 373fcdd).
 
 ![The drawn PTAT core](doc/figures/ptat_core_layout.png)
 
 The core's configuration `signoff/ptat_core.toml` simulates the extracted core in the
-schematic channel. `signoff/therm.toml` still simulates the schematic core, because the
-tempsweep bench probes the pair devices by name and extraction renumbers them.
+schematic channel (0.73, 0.62 and 1.00 C at typ, slow and fast). `signoff/therm.toml`
+still simulates the schematic core, because the tempsweep bench probes the pair devices by
+name and extraction renumbers them.
 
 ## Controller in the channel benches
 
@@ -169,9 +184,12 @@ project.
 | `startup_no_kick` | the start-up kick devices are removed | the startup bench at slow and -40 C gives no value, because VPTAT never gets within 0.5 C |
 | `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C gives no figure, because VOUT is dead at the sample |
 | `ctrl_no_sync` | OT_RAW passes one flip-flop instead of two | controller_bench |
+| `core_well_on_drain` | the guard ring of XMPB1's own well is joined to its drain strip, so the well sits on VSSA instead of B1 | LVS of `signoff/ptat_core.toml` (B1 unmatched) |
 
-The circuit fault that must move a model figure and the layout fault come with the model
-and the layout.
+Without the kick the loop stays at zero current after the ramp and after a wake, and at
+slow and -40 C the cycle bench's DC sweep finds the dead loop as well, so the cycle fault
+is caught by "is not running". The circuit fault that must move a model figure comes with
+the model.
 
 ## Continuous integration
 
