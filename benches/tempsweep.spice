@@ -26,10 +26,7 @@ set wr_vecnames
 save v(VPTAT) v(xdut.xcore.l) v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.v3)
 + v(xdut.xcore.y1) v(xdut.xcore.y2) v(xdut.xcore.y3) v(xdut.xcore.y4)
 + v(xdut.xbias.d1) v(xdut.xbias.a) v(xdut.xbias.d2) v(xdut.xbias.r)
-+ @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xcore.xms2.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc3.nsg13_lv_nmos[ids] @n.xdut.xcore.xms3.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xmc4.nsg13_lv_nmos[ids] @n.xdut.xcore.xms4.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xpa0b.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
 dc temp -40 150 5
 
@@ -45,14 +42,18 @@ let vds_mc3 = v(xdut.xcore.v3) - v(xdut.xcore.v2)
 let vds_mc4 = v(VPTAT) - v(xdut.xcore.v3)
 let vds_mb1 = v(xdut.xbias.d1) - v(xdut.xbias.a)
 let vds_mb2 = v(xdut.xbias.d2) - v(xdut.xbias.r)
-let id_mc1 = @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids]
-let id_ms1 = @n.xdut.xcore.xms1.nsg13_lv_nmos[ids]
-let id_mc2 = @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids]
-let id_ms2 = @n.xdut.xcore.xms2.nsg13_lv_nmos[ids]
-let id_mc3 = @n.xdut.xcore.xmc3.nsg13_lv_nmos[ids]
-let id_ms3 = @n.xdut.xcore.xms3.nsg13_lv_nmos[ids]
-let id_mc4 = @n.xdut.xcore.xmc4.nsg13_lv_nmos[ids]
-let id_ms4 = @n.xdut.xcore.xms4.nsg13_lv_nmos[ids]
+* The drawn core's devices are numbered afresh by its extraction, so the pair currents are
+* the cells' unit counts times a core unit. A core unit is one series pair of loop units,
+* as XPA0T and XPA0B in the bias loop.
+let id_unit = abs(@n.xdut.xbias.xpa0b.nsg13_lv_pmos[ids])
+let id_mc1 = 15 * id_unit
+let id_ms1 = 8 * id_unit
+let id_mc2 = 7 * id_unit
+let id_ms2 = 4 * id_unit
+let id_mc3 = 3 * id_unit
+let id_ms3 = 2 * id_unit
+let id_mc4 = id_unit
+let id_ms4 = id_unit
 let id_mb1 = @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 let id_mb2 = @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
 wrdata tempsweep.txt vptat vds_ms1 vds_ms2 vds_ms3 vds_ms4 vds_mc1 vds_mc2 vds_mc3 vds_mc4

@@ -116,10 +116,10 @@ name the bench and corner that made them.
      - A drawn ptat_core with DRC and LVS, a configuration of kind analog, and every
        temperature sweep on the freshly extracted core, failing if it is missing.
      - tempsweep on the extracted core
-     - Partly. The core is drawn, and make core-layout gives DRC 0, an LVS match and
-       0.73, 0.62 and 1.00 C on the extracted core (core_alone_tempsweep). The channel's
-       configuration still simulates the schematic core, because tempsweep probes the
-       pair devices by name. Pending.
+     - Done. The core is drawn, make core-layout gives DRC 0, an LVS match and 0.73, 0.62
+       and 1.00 C on the extracted core (core_alone_tempsweep), and signoff/therm.toml
+       simulates the extraction in every bench, the locked nonlinearity row's included.
+       tempsweep takes the pair currents from unit counts and a measured core unit.
    * - R2-2
      - Trim errors printed as magnitudes understate their 3-sigma spread.
      - medium

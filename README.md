@@ -158,9 +158,10 @@ and no LU.b or wide-line space error in our own check (`make core-layout` and
 ![The drawn PTAT core](doc/figures/ptat_core_layout.png)
 
 The core's configuration `signoff/ptat_core.toml` simulates the extracted core in the
-schematic channel (0.73, 0.62 and 1.00 C at typ, slow and fast). `signoff/therm.toml`
-still simulates the schematic core, because the tempsweep bench probes the pair devices by
-name and extraction renumbers them.
+schematic channel (0.73, 0.62 and 1.00 C at typ, slow and fast), and `signoff/therm.toml`
+simulates the same extraction in every bench. Extraction numbers the devices afresh, so
+tempsweep takes the pair currents as each cell's unit count times a core unit, which it
+measures in the bias loop's XPA0 pair.
 
 ## Controller in the channel benches
 
