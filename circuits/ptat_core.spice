@@ -113,33 +113,4 @@ XPF6 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
 XPF7 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
 XPF8 VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1
 
-* wire load estimates
-CW_L L VSSA 20f
-CW_V1 V1 VSSA 20f
-CW_V2 V2 VSSA 15f
-CW_V3 V3 VSSA 10f
-CW_VPTAT VPTAT VSSA 10f
-CW_Y1 Y1 VSSA 15f
-CW_Y2 Y2 VSSA 10f
-CW_Y3 Y3 VSSA 8f
-CW_Y4 Y4 VSSA 5f
-CW_Z1 Z1 VSSA 10f
-CW_Z2 Z2 VSSA 8f
-CW_Z3 Z3 VSSA 6f
-CW_Z4 Z4 VSSA 5f
-CW_F1 F1 VSSA 3f
-CW_F2 F2 VSSA 3f
-CW_F3 F3 VSSA 3f
-CW_F4 F4 VSSA 3f
-CW_G1 G1 VSSA 15f
-CW_G2 G2 VSSA 10f
-CW_G3 G3 VSSA 8f
-CW_G4 G4 VSSA 5f
-CW_B1 B1 VSSA 5f
-CW_B2 B2 VSSA 8f
-CW_B3 B3 VSSA 6f
-CW_B4 B4 VSSA 5f
-CW_VF VF VSSA 5f
-CW_NS NS VSSA 5f
-CW_NSB NSB VSSA 5f
 .ends ptat_core

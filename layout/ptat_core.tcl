@@ -587,18 +587,10 @@ dict for {net ys} $reach {
     }
 }
 
-# Output, with the schematic less its wire-load estimates for LVS, which refuses ideal
-# capacitors
+# Output
 file mkdir $out_dir
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "ptat_core: %d rows, outline %s um, area %.0f um^2" $nrows [box values] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 gds write $out_dir/$top.gds
-set handle [open $schematic]
-set lines [split [read $handle] \n]
-close $handle
-set handle [open $out_dir/$top.spice w]
-puts $handle "* ptat_core without its wire-load estimates, written by layout/ptat_core.tcl"
-puts -nonewline $handle [join [lsearch -all -inline -not -regexp $lines {^\s*[cC]\S*\s}] \n]
-close $handle
 quit -noprompt

@@ -5,7 +5,6 @@ SIGNOFF ?= signoff
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CORE_GDS := build/layout/ptat_core.gds
-CORE_LVS_SPICE := build/layout/ptat_core.spice
 
 .PHONY: core-gds core-layout core-layout-figure
 
@@ -15,7 +14,7 @@ core-gds: $(CORE_GDS)
 
 # Magic exits 0 after a Tcl error in a script named on its command line, so the script
 # is sourced under catch.
-$(CORE_GDS) $(CORE_LVS_SPICE) &: layout/ptat_core.tcl circuits/ptat_core.spice
+$(CORE_GDS): layout/ptat_core.tcl circuits/ptat_core.spice
 	mkdir -p build/layout
 	echo 'if {[catch {source layout/ptat_core.tcl} message]} {puts stderr "layout/ptat_core.tcl: $$message"; exit 1}' \
 	    | $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log \
