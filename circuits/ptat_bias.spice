@@ -28,10 +28,12 @@ XPF VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=3 ; follower drain, more t
 * gate-line driver
 * PBIAS carries every copy of the channel, near 16 pF. With a diode on it the loop kept
 * a mode of about 15 us, so X integrates the 8x current against XPB and a follower
-* drives the line.
-XMN VDDA X PBIAS VSSA sg13_lv_nmos w=8u l=2u ng=1      ; weak inversion, X sits 3 to 16 Ut above PBIAS
-XMNS PBIAS DRIVE VSSA VSSA sg13_lv_nmos w=0.48u l=20u ng=1 ; copy of MD, two units of follower current
-XCX X VSSA cap_cmim w=25u l=25u                        ; about 0.9 pF, 0.3 pF left 29 deg at the pair gate and 1.5 pF slowed the wake
+* drives the line. XCX sits behind XSH, which opens in power-down and keeps X's level
+* for the next wake; X itself is pulled down then through the pair.
+XMN VDDA X PBIAS VSSA sg13_lv_nmos w=8u l=2u ng=1 m=4  ; four of the first cut's follower, X stays where it was at 8x the current
+XMNS PBIAS DRIVE VSSA VSSA sg13_lv_nmos w=0.48u l=20u ng=1 m=8 ; eight copies of MD, 16 units: the line slews after a wake and its pole clears the pair-gate loop
+XCX XH VSSA cap_cmim w=25u l=25u                       ; about 0.9 pF, less cost phase margin cold, 1.5 pF slowed the wake
+XSH XH PD X VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1     ; smallest drain, XH drifts about 22 mV in 1 ms of power-down at ff, 1.32 V, 150 C
 
 * 8x drain cascode
 XMK2 X VC D2 VSSA sg13_lv_nmos w=32u l=8u ng=2         ; long, so D2 moves 5 mV over the supply range
@@ -60,7 +62,7 @@ XCD D1 VSSA cap_cmim w=25u l=25u                       ; about 0.9 pF, the domin
 
 * power-down
 XPD PBIAS PDB VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1    ; the 0.13u switch leaked into PBIAS at ff and 150 C
-XMXH X PD VSSA VSSA sg13_lv_nmos w=0.15u l=20u ng=1    ; X starts low after a wake, so XMN cannot hold PBIAS against the kick
+XMFH FOLLOW PD VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1 ; pair gate low, so MB2 does not drain X as a wake begins
 
 * wire load estimates
 CW_X X VSSA 5f

@@ -483,8 +483,60 @@ At 150 C the loop then overshoots after a wake. At typ, MB1's current goes to 0.
 16 us against 0.48 uA final, PBIAS dips to 0.52 V against 0.64 V, and 24 us after the wake
 the current is still 6 % off, so VOUT is 2 mV from final when SAMPLE rises. Wake-up has
 no value at 150 C, the sample error is 1.44 C at typ and 0.94 C at fast, and typ gives
-one wrong flag (cycle, commit 373fcdd). At -40 C the wake takes 17.6 to 19.6 us. Listed as
-open.
+one wrong flag (cycle, commit 373fcdd). At -40 C the wake takes 17.6 to 19.6 us. The next
+note has the fix.
+
+Wake of the bias loop at 150 C
+------------------------------
+
+A wake transient of the channel alone (schematic core, PD high for 4 us, then low; a deck
+outside the project's benches, run on copies of the bias block at tt and ff) shows where
+the time goes. The kick is off 3 us after the wake. X, discharged in power-down, then has
+to climb about 0.8 V while the 8x copy outruns MB2, and until it gets there the gate-line
+follower XMN is off, so PBIAS falls past its operating point and MB1 reaches 0.96 uA
+against 0.48 uA. The tail after that decays with about 5 us. One extra picofarad on X
+moved the ff, 150 C wake from 17.9 to 25.9 us, and the same on DRIVE, PBIAS or D1 moved
+it by under 0.5 us, so the integrator on X sets both the overshoot and the tail. Its
+positive path (GATE, MB2, X, PBIAS, XPA, D1) must stay slower than the direct path through
+MB1 into D1, so the same capacitor sets the pair-gate loop's phase margin when cold.
+Four attempts, each with the wake (tt at -40 and 150 C, ff at 150 C) and the phase margin
+of core_loop at typ, -40 C:
+
+#. A smaller X capacitor (0.25 to 0.47 pF against 0.9 pF) with two to eight units in the
+   follower sink XMNS: wake 8.0 to 20 us where the loop settled, but -7 to 34 degrees
+   cold, and at 0.25 pF the loop had not settled 55 us after the wake at -40 C.
+#. D1's capacitor scaled down with X's (0.25 to 0.47 pF each): wake 8.8 to 22 us,
+   4 to 25 degrees cold.
+#. A four-unit sink on the pair-gate follower XMF (two units now): 56 degrees at the old
+   X capacitor, wake still 21.9 to 33.1 us, and the loop current 5 % lower.
+#. Eight units in XMNS and a four- or eight-fold XMN at 0.52 to 0.9 pF on X: 44 to
+   56 degrees cold at typ and 42 to 46 degrees at fast, wake 14.5 to 18.8 us cold and 19.3
+   to 24.6 us at 150 C. Eight units cost about 6 uA of active current.
+
+No point met 45 degrees at fast and -40 C together with 20 us at 150 C, so none of them
+went into the design as it stood. A stronger XMNS that kept XMN's width raised X by 0.13 V
+and the loop current by 13 % at 150 C, because XPB's drain is X.
+
+What went in keeps X's level through power-down instead of rebuilding it. XCX now sits
+behind a small PMOS switch XSH that opens while PD is high, a PD pull-down on the pair
+gate keeps MB2 from draining X as the wake begins, and the fourth attempt's eight units in
+XMNS with a four-fold XMN (0.9 pF kept) slew the gate line. The switch's resistance puts a
+zero near the loop's crossover. The cold phase margin is 54.0, 61.8 and 47.5 degrees at
+typ, slow and fast (core_loop, -40 C), against 50.8, 53.3 and 48.7 before. The cycle
+bench (``signoff sim signoff/therm.toml cycle --corner typ,slow,fast``, extracted core,
+the other blocks' schematics) then gives a wake of 4.5
+and 17.3 us at typ, 16.4 and 16.9 us at slow and 3.7 and 16.5 us at fast (-40 and 150 C),
+a sample error of at most 0.35 C and no wrong flag. The nonlinearity fell to 0.60, 0.62 and
+0.65 C, and the active current rose to 21.1 uA at typ.
+
+The price is the first wake after power-on, when XCX is empty: ``first_wake`` gives 16.5 us
+at -40 C and 24.1 us at 150 C at typ, about the fourth attempt's figure. In 1 ms of
+power-down at ff, 1.32 V and 150 C the held level drifts 22 mV with a 0.15u/0.13u switch
+(0.16 V with 1u/1u, whose wake after that sleep took 20.5 us), and the wake after that
+sleep took 12.4 us (the wake deck above). An eight-fold XMN keeps X at the first cut's
+level and the loop current's line at 1.71 % against 1.89 %, but its wake at ff and 150 C
+took 19.5 us, so the four-fold one stays. The loop's slow mode itself is unchanged, about
+5 us; the held level only leaves it less to settle. The first wake is listed as open.
 
 Slope spread by device group
 ----------------------------
