@@ -1,7 +1,7 @@
 # Every bench of the channel at the range crossings, outside CI
 
 CROSSINGS_CONFIG := crossings/therm.toml
-CROSSING_BENCHES := tempsweep line core_loop buffer_loop startup hysteresis cycle
+CROSSING_BENCHES := tempsweep line core_loop buffer_loop startup first_wake hysteresis cycle
 CROSSING_NAMES = $(shell $(PYTHON) tools/crossings.py names $(CROSSINGS_CONFIG))
 
 # cycle first, because it is by far the longest run
