@@ -27,25 +27,11 @@ XLOAD 0 VOUT SAMPLE RESET CAP adc_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(VPTAT)
 dc temp -40 150 5
-
-* least-squares line, then the worst distance from it in C of its slope
-let temp_c = "temp-sweep"
 let vptat = v(VPTAT)
-let temp_mean = mean(temp_c)
-let vptat_mean = mean(vptat)
-let offset = temp_c - temp_mean
-let slope = mean(offset * (vptat - vptat_mean)) / mean(offset * offset)
-let residual = vptat - vptat_mean - slope * offset
-let nonlinearity_c = vecmax(abs(residual)) / slope
-let slope_mv_per_k = slope * 1e3
-
-* A dead core gives no figure, so its row fails, because a flat line has no nonlinearity.
-if slope_mv_per_k > 0.5
-  print nonlinearity_c slope_mv_per_k
-else
-  echo "the core is not running: slope $&slope_mv_per_k mV/K"
-end
+wrdata core_alone_tempsweep.txt vptat
 .endc
 .end
