@@ -672,3 +672,9 @@ against 42). The unit factors are now floating point.
 Each MIM capacitor's top plate is brought down outside its bottom plate. A TopMetal1 tab
 leads to TopVia1 on a Metal5 island 1.4 um from the bottom plate, then through Via4 and
 Metal4 to its own Metal3 track. The kit's deck accepts the tab crossing the MIM edge.
+
+The channel under the first PMOS row used to hold only the gap between the wells. The
+tops of the 12u/1u followers in the last NMOS row were then 21.8 um from the nearest
+substrate tie, which our LU.b check flags and the kit's deck passes. That channel now
+ties the substrate to VSSA below the gap as well, at the cost of one 0.8 um track
+(49,142 um^2 in all).
