@@ -538,6 +538,21 @@ level and the loop current's line at 1.71 % against 1.89 %, but its wake at ff a
 took 19.5 us, so the four-fold one stays. The loop's slow mode itself is unchanged, about
 5 us; the held level only leaves it less to settle. The first wake is listed as open.
 
+A sleep of 1 ms, the sleep at a 1 kHz sampling rate, is longer than either of the cycle
+bench's. ``sleep_wake`` gives 11.5 and 26.8 us at typ, 17.6 and 25.6 us at slow and 10.9
+and 12.2 us at fast (-40 and 150 C), so it misses at 150 C. The first cut's bias loop took
+31.3 us at typ and 150 C (the wake deck above). X keeps its level, but DRIVE and D1 do
+not. DRIVE falls by 0.5 V at -40 C and 0.7 V at 150 C in 1 ms, mostly through the gate
+leakage of the 480 um^2 lift device on it, and the loop then rebuilds DRIVE at the pace of
+its slow mode, because the triode resistors' conductance follows the loop current. Two
+further attempts did not help (the wake deck above, 1 ms sleep, typ and slow at 150 C).
+Holding DRIVE and VC behind source switches on MD and MVC still lost 0.37 to 0.67 V of
+DRIVE to gate leakage and took 25 to 34 us. Holding X itself, with the switch between X
+and the cascode's drain, took 32 to 34 us, longer than the charge-shared X of the kept
+circuit, because the loop then starts near its operating current while DRIVE is still
+low. A wake that needs no rebuild of DRIVE wants less capacitance on it (the lift at a
+shorter length) or a DRIVE that comes up ahead of the loop. Listed as open.
+
 Slope spread by device group
 ----------------------------
 
