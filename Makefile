@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all build typ corners tempsweep test unit signoff clean
+.PHONY: all build typ corners tempsweep test unit signoff figures clean
 
 all: build
 
@@ -39,6 +39,11 @@ signoff: build
 	done
 
 test: build unit kit-rules signoff
+
+# The README's plots from the tables of the last CI run; needs matplotlib in PYTHON_EXE
+figures:
+	@test -n "$(PYTHON_EXE)" || { echo "figures: set PYTHON_EXE to a Python with matplotlib" >&2; exit 1; }
+	$(PYTHON_EXE) tools/plot_curves.py --spec build/signoff/therm/spec --run "signoff run signoff/therm.toml"
 
 clean:
 	rm -rf build

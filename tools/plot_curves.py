@@ -18,7 +18,8 @@ from tools.measure import ptat  # noqa: E402
 from tools.measure.wrdata import MeasureError, read_table  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
-NOTE = "schematic, {run}; plotted by tools/plot_curves.py"
+NOTE = "drawn core extracted, other blocks schematic, {run}; plotted by tools/plot_curves.py"
+SPREAD_SIGMA_MAX_MV = 0.67  # the rise_spread and fall_spread rows of signoff/therm.toml
 
 
 def vptat_figure(spec, run, out):
@@ -70,6 +71,73 @@ def cycle_figure(spec, run, out):
     figure.savefig(out, dpi=90)
 
 
+def wake_figure(spec, run, out):
+    """VOUT after the cycle's first wake and VPTAT after the first wake from power-on, typ at 150 C."""
+    folder = spec / "cycle" / "typ_temp_150"
+    tran = read_table(folder / "cycle_tran.txt", ["time", "pd", "sample", "vout"], min_rows=100)
+    sweep = read_table(folder / "cycle_dc.txt", ["temp-sweep", "vptat"], min_rows=10)
+    reference = read_table(folder / "cycle_ref.txt", ["vout_dc"], min_rows=1)
+    first = read_table(spec / "first_wake" / "typ_temp_150" / "first_wake.txt", ["time", "vptat", "vptat_dc"],
+                       min_rows=100)
+    slope, _ = ptat.fit_line(sweep["temp-sweep"], sweep["vptat"])
+    band_mv = 0.5 * slope * 1e3
+
+    time = np.asarray(tran["time"])
+    supply = max(tran["pd"])
+    wake = ptat.crossing(time, np.asarray(tran["pd"]), 0.5 * supply, rising=False, after=1e-6)
+    sample_on = ptat.crossing(time, np.asarray(tran["sample"]), 0.5 * supply, rising=True, after=wake)
+    # VOUT up to SAMPLE, after which the ADC's capacitor kicks it
+    until_sample = time < sample_on - 0.2e-6
+    first_time = np.asarray(first["time"])
+    release = 4e-6  # PD release of benches/first_wake.spice
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.plot((time[until_sample] - wake) * 1e6,
+              (np.asarray(tran["vout"])[until_sample] - reference["vout_dc"][0]) * 1e3,
+              label="VOUT until SAMPLE, wake in the cycle bench")
+    axis.plot((first_time - release) * 1e6, (np.asarray(first["vptat"]) - np.asarray(first["vptat_dc"])) * 1e3,
+              label="VPTAT, first wake after power-on")
+    axis.axhspan(-band_mv, band_mv, color="0.85", label="0.5 C")
+    axis.axvline(20, color="0.4", linestyle="--", linewidth=0.8, label="20 us")
+    axis.set_xlim(-1, 40)
+    axis.set_ylim(-6 * band_mv, 6 * band_mv)
+    axis.set_xlabel("time after PD falls (us)")
+    axis.set_ylabel("from the DC value (mV)")
+    axis.grid(True)
+    axis.legend(fontsize=7, loc="lower right")
+    figure.suptitle("Wake at typ and 150 C", fontsize=9)
+    figure.text(0.01, 0.005, NOTE.format(run=run), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    figure.savefig(out, dpi=90)
+
+
+def spread_figure(spec, run, out):
+    """Rise V(150 C) - V(25 C) and fall V(25 C) - V(-40 C) of each mismatch sample at typ."""
+    samples = sorted((spec / "tempsweep").glob("typ_sample_*/tempsweep.txt"))
+    if len(samples) < 2:
+        raise MeasureError(f"{spec / 'tempsweep'} holds {len(samples)} typ mismatch samples, at least 2 are needed")
+    rise, fall = [], []
+    for path in samples:
+        table = read_table(path, ["temp-sweep", "vptat"], min_rows=10)
+        temps = np.asarray(table["temp-sweep"])
+        ptat.check_span(temps, -40.0, 150.0)
+        cold, room, hot = np.interp((-40.0, 25.0, 150.0), temps, np.asarray(table["vptat"]))
+        rise.append((hot - room) * 1e3)
+        fall.append((room - cold) * 1e3)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.4))
+    for axis, name, values in ((axes[0], "rise, V(150 C) - V(25 C)", rise), (axes[1], "fall, V(25 C) - V(-40 C)", fall)):
+        values = np.asarray(values)
+        mean, sigma = values.mean(), values.std(ddof=1)
+        axis.hist(values - mean, bins=10)
+        axis.set_title(f"{name}\nsigma {sigma:.3f} mV (row: {SPREAD_SIGMA_MAX_MV} mV)", fontsize=8)
+        axis.set_xlabel("from the mean of the samples (mV)", fontsize=8)
+        axis.grid(True)
+    axes[0].set_ylabel("samples")
+    figure.suptitle(f"Rise and fall over {len(samples)} mismatch samples at typ", fontsize=9)
+    figure.text(0.01, 0.005, NOTE.format(run=run), fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 0.95))
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/therm/spec", help="spec folder of a signoff run")
@@ -82,6 +150,8 @@ def main(argv=None):
     try:
         vptat_figure(spec, arguments.run, out / "vptat.png")
         cycle_figure(spec, arguments.run, out / "cycle_typ.png")
+        spread_figure(spec, arguments.run, out / "rise_fall_spread.png")
+        wake_figure(spec, arguments.run, out / "wake_150.png")
     except MeasureError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,9 @@ and the channel runs from 1.08 to 1.32 V over -40 to 150 C.
 The core and the bias loop have been revised since the first cut. The core's saturated
 pair devices sit on cascodes that hold their drain voltages, and the stack stands on a
 triode lift so that the bottom cell stays in weak inversion at ff and 150 C. The bias
-loop drives its gate line with a follower. Every block is a hand-written schematic,
+loop drives its gate line with a follower, and the capacitor that sets the follower's
+level is held behind a switch through power-down, so a wake starts from the last
+operating point. Every block is a hand-written schematic,
 the PTAT core is also drawn in Magic Tcl, and every miss is listed in `signoff/pending`.
 
 ## Block diagram
@@ -24,6 +26,7 @@ PD─┤startup ├──►│ ptat_bias  │───►│ ptat_core ├─VP
    │        ├──►│ mirror loop│    │ 4 cells on│  │   └────────────┘
    └────────┘   │ triode MOS │    │ a lift    │  │   ┌────────────┐
   KICK, DRIVE   │ driven line│    └───────────┘  └───┤ comparator ├─OT_RAW─┐
+                │ held level │                       │            │        │
                 └─────┬──────┘  PBIAS ──────────────►│ hysteresis │◄─VTH   │
                       └──────────────────────────────┤            │◄─OT_FLAG
                                                      └────────────┘        │
@@ -117,6 +120,7 @@ While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
 | `make controller-bench` | the self-checking Icarus bench of the controller |
 | `make core-layout` | draws the core with Magic and signs it off alone: DRC, LVS, extraction and the core_alone_tempsweep |
 | `make core-layout-figure` | the core layout picture, from the GDS |
+| `make figures` | the README's curves from the tables of the last CI run (needs matplotlib in `PYTHON_EXE`) |
 | `make kit-rules` | our own LU.b and wide-line space check of the drawn core (`GDS=... CELL=...` for another layout) |
 | `make crossings` | every channel bench at the twelve range crossings of `crossings/therm.toml`, outside CI, into `doc/crossings.rst` |
 
@@ -132,7 +136,7 @@ wires the leaves and makes PDB with a kit inverter.
 
 | Cell | Ports | Change from the plan |
 |---|---|---|
-| `ptat_bias` | VDDA VSSA PD PDB PBIAS FOLLOW GATE DRIVE | FOLLOW and GATE are the two ends of the pair-gate loop, joined in `therm_channel`, so the core_loop and loop_alone benches can break the loop there. PBIAS is driven by a follower from the 8x drain, not by a diode. DRIVE is the gate of the triode resistors and their 0.48u/20u diode. |
+| `ptat_bias` | VDDA VSSA PD PDB PBIAS FOLLOW GATE DRIVE | FOLLOW and GATE are the two ends of the pair-gate loop, joined in `therm_channel`, so the core_loop and loop_alone benches can break the loop there. PBIAS is driven by a follower from the 8x drain, not by a diode, and the follower's gate capacitor is held behind a PMOS switch while PD is high. DRIVE is the gate of the triode resistors and their 0.48u/20u diode. |
 | `ptat_core` | VDDA VSSA PBIAS DRIVE VPTAT F1 F2 F3 F4 G1 G2 G3 G4 | DRIVE gates the triode lift under the stack. Each follower output F(k) and its gate line G(k) are joined in `therm_channel`, so the core_cells bench can break each cell's loop. |
 | `startup` | VDDA VSSA PD PDB PBIAS KICK DRIVE | PD and KICK are not used. The kick pulls PBIAS into DRIVE until two PMOS copies outrun a fixed reference. |
 | `buffer` | VDDA VSSA PD PDB PBIAS INP INN OUT | INN is joined to OUT in `therm_channel`, so the buffer_loop bench can break the loop for its probe. |
@@ -151,9 +155,9 @@ XMPB1 fill the rows above. XMPB1 sits in its own well, whose guard ring is on B1
 copies sit in a grid inside a ring of dummies. The 18 stacks are point-symmetric about its
 centre, and the eight single follower copies take the row ends. The four MIM capacitors
 sit in a row on top. Every instance is placed unrotated, and every copy runs from VDDA on
-its left. The core measures 49,013 um^2, with no DRC error in the kit's deck, an LVS match
+its left. The core measures 49,142 um^2, with no DRC error in the kit's deck, an LVS match
 and no LU.b or wide-line space error in our own check (`make core-layout` and
-`make kit-rules` at commit 373fcdd).
+`make kit-rules`).
 
 ![The drawn PTAT core](doc/figures/ptat_core_layout.png)
 
