@@ -7,7 +7,7 @@
 Vdd VDDA 0 {vdd}
 
 * bias mirror input
-XMbias PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 ; unit PMOS, diode
+XMbias PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 ; the channel's 2u/12u copy unit, diode
 Ibias PBIAS 0 {ibias}
 
 * controls and input

@@ -10,23 +10,30 @@ XMinp FIRST INP TAIL VDDA sg13_lv_pmos w=8u l=3u ng=2 ; well on VDDA: body effec
 XMinn MIRROR INN TAIL VDDA sg13_lv_pmos w=8u l=3u ng=2 ; matches XMinp
 
 * self-cascoded mirror
-XMcascode_in MIRROR MIRROR MID_IN VSSA sg13_lv_nmos w=12u l=1u ng=2 ; W/L 120 times the mirror's, so the pair below sits at a few UT of VDS
+XMcascode_in MIRROR MIRROR MID_IN VSSA sg13_lv_nmos w=12u l=1u ng=2 ; W/L 120 times the stack's, so the stack below sits at a few UT of VDS
 XMcascode_out FIRST MIRROR MID_OUT VSSA sg13_lv_nmos w=12u l=1u ng=2 ; matches XMcascode_in
-XMmirror_in MID_IN MIRROR VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 ; same density as the second stage, so FIRST matches MIRROR
-XMmirror_out MID_OUT MIRROR VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 ; matches XMmirror_in
+XMmirror_in1 MID_IN MIRROR STACK_IN1 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; four fingers of the drive's 0.5u/5u unit, so FIRST matches MIRROR
+XMmirror_in2 STACK_IN1 MIRROR STACK_IN2 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; four in series keep the unit's W/L, and 16 separate draws cut the width and threshold spread that set the drift
+XMmirror_in3 STACK_IN2 MIRROR STACK_IN3 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; as XMmirror_in2
+XMmirror_in4 STACK_IN3 MIRROR VSSA VSSA sg13_lv_nmos w=2u l=5u ng=4 ; as XMmirror_in2
+XMmirror_out1 MID_OUT MIRROR STACK_OUT1 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; matches XMmirror_in1
+XMmirror_out2 STACK_OUT1 MIRROR STACK_OUT2 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; matches XMmirror_in2
+XMmirror_out3 STACK_OUT2 MIRROR STACK_OUT3 VSSA sg13_lv_nmos w=2u l=5u ng=4 ; matches XMmirror_in3
+XMmirror_out4 STACK_OUT3 MIRROR VSSA VSSA sg13_lv_nmos w=2u l=5u ng=4 ; matches XMmirror_in4
 
 * second stage
-XMdrive OUT FIRST VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 m=6 ; 3 uA, VGS high enough for the mirror stack at ff 150 C
+XMdrive_cascode OUT FIRST MID_DRIVE VSSA sg13_lv_nmos w=13u l=1u ng=2 m=2 ; holds the drive near the stack's VDS, sized so the offset without mismatch stays centered over the corners
+XMdrive MID_DRIVE FIRST VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 m=6 ; 3 uA, VGS high enough for the mirror stack at ff 150 C
 XMsource OUT PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=6 ; six units, 3 uA
 
 * compensation
-XRzero FIRST ZERO VSSA rppd w=0.5u l=200u ; about 100 kohm, above 1/gm2 at every corner so the zero stays in the left half plane
+XRzero FIRST ZERO VSSA rppd w=0.5u l=300u ; about 150 kohm, above 1/gm2 at every corner so the zero stays in the left half plane, and its lead covers the stack's gate load
 XCmiller ZERO OUT cap_cmim w=30u l=30u ; 1.35 pF, unity gain near 1 MHz at 150 C
 
 * power-down
 XMhold_first FIRST PD PDB VSSA sg13_lv_nmos w=0.15u l=1u ng=1 ; returned to PDB, not VSSA, so it sits at negative VGS and leaks pA into FIRST when active
 XMhold_mirror MIRROR PD PDB VSSA sg13_lv_nmos w=0.15u l=1u ng=1 ; as XMhold_first, on the other side of the mirror
-XMhold_out OUT PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ; holds OUT at VSSA in power-down, off in operation
+XMhold_out OUT PD PDB VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ; returned to PDB like XMhold_first, because at VGS 0 it drew 32 nA from OUT at ff 150 C and the drive's shortfall showed as offset
 
 * wire loads
 C_w_tail TAIL VSSA 5f ; wire load estimate
@@ -34,6 +41,7 @@ C_w_first FIRST VSSA 5f ; wire load estimate
 C_w_mirror MIRROR VSSA 5f ; wire load estimate
 C_w_mid_in MID_IN VSSA 2f ; wire load estimate
 C_w_mid_out MID_OUT VSSA 2f ; wire load estimate
+C_w_mid_drive MID_DRIVE VSSA 2f ; wire load estimate
 C_w_zero ZERO VSSA 5f ; wire load estimate
 
 .ends buffer

@@ -625,14 +625,43 @@ of the same slow wake of the bias loop as at the corners. The sample error reach
 Buffer offset drift over mismatch
 ---------------------------------
 
-The buffer's offset (VOUT - VPTAT into the ADC load with the sample switch on) is under
-10 uV at every corner without mismatch, and it drifts by under 40 uV from -40 to 150 C
-(buffer_offset at typ, slow and fast). Over 30 mismatch samples at typ the offset at 25 C
-has a sigma of 2.19 mV, which the one-point trim removes. The drift does not go away
-with the trim. Its mean is 0.33 mV and the worst sample gives 0.94 mV at typ, 0.83 mV at
-slow and 1.00 mV at fast. The error budget gives the buffer 0.2 C, about 0.16 mV. A
-sample's drift goes partly with its offset at 25 C (correlation -0.6 to -0.75), so the
-input pair's mismatch is the first place to look. Open and pending.
+Without mismatch the buffer's offset (VOUT - VPTAT into the ADC load with the sample switch
+on) was -10.1, -8.7 and -10.5 uV at 25 C at typ, slow and fast, and it drifted by 37.6,
+3.3 and 140.7 uV from -40 to 150 C. Over 30 mismatch samples the offset at 25 C had a
+sigma of 1.7 mV, which the one-point trim removes, but the drift stays after the trim. Its
+worst sample was 0.84 mV at typ, 0.82 mV at slow and 0.73 mV at fast, against the 0.2 C,
+about 0.16 mV, that the error budget gives the buffer.
+
+The drift came from the first-stage mirror. With the mismatch of its two 0.5u/5u devices
+switched off, the worst of 30 samples at typ fell from 0.84 to 0.13 mV, while switching off
+the pair, the cascodes, the second stage or the tail changed little (buffer_offset over 30
+samples with mm_ok = 0 on one group at a time). The kit's width spread of a few nm does
+not shrink with area, so a 0.5 um wide device carries about 0.8 % of current-factor
+mismatch from it alone. That and the threshold mismatch reach the input through a
+weak-inversion pair, so they scale with Ut and the trim at 25 C leaves them in.
+
+Each side of the mirror is now a stack of four 2u/5u devices of four fingers. Every finger
+is still the drive's 0.5u/5u unit, so FIRST keeps matching MIRROR, and the 16 draws average
+out. The drive got a self-cascode to hold it near the stack's VDS, XMhold_out returns to
+PDB, because at VGS 0 it drew 32 nA from OUT at ff and 150 C, and XRzero grew to about
+150 kohm to win back the phase of the stack's gates. The worst drift of 30 samples is now
+0.14 mV at typ, 0.12 mV at slow and 0.17 mV at fast, the mean 0.06 to 0.08 mV, and the
+offset at 25 C has a sigma of 0.92 mV (``signoff sim signoff/therm.toml buffer_offset
+--samples 30`` at each corner). The worst of 30 is a noisy figure. A linear model built
+from each device's offset curve puts its typical value at 0.18 mV at typ and 0.23 mV at
+fast, so the fixed seeds fall on the lucky side.
+
+Without mismatch the offset at 25 C is now 3.1, 8.4 and -7.7 uV and its drift 15.6, 8.6
+and 61.9 uV at typ, slow and fast. At ff and 150 C the upper device of the self-cascoded
+mirror keeps only about 1.3 Ut of VDS, so the first stage's gain falls to a few tens. A
+cascode with a gate bias of its own is the next step. About 12 nA of the fast drift at
+150 C is the leakage of the ADC load's 2u/0.13u reset switch, which the buffer supplies.
+Open and pending at fast.
+
+The buffer_loop bench mirrored its bias from a 2u/4u diode at 0.5 uA, left from before
+the loop's unit became 2u/12u, so it ran the buffer at about a third of its current in the
+channel. Its diode is now the 2u/12u unit, and the phase margin is 66.6 to 76.8 degrees
+(buffer_loop at every corner at -40 and 150 C).
 
 Wide-line spacing in the kit's DRC deck
 ---------------------------------------
