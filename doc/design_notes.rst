@@ -553,6 +553,16 @@ circuit, because the loop then starts near its operating current while DRIVE is 
 low. A wake that needs no rebuild of DRIVE wants less capacitance on it (the lift at a
 shorter length) or a DRIVE that comes up ahead of the loop. Listed as open.
 
+No-kick fault in the cycle bench
+--------------------------------
+
+With the kick removed, the cycle bench at slow and -40 C used to stop at its DC sweep,
+which found the dead loop. With the eight-unit gate-line sink the DC analyses find the
+running loop, and the first CI run of the held-level loop failed the fault's check on that
+message. The loop still never starts after the wake, so VOUT is dead at the sample, the
+sample error is 63 C and the wake-up row has no value. The fault now expects the function
+row's miss.
+
 Slope spread by device group
 ----------------------------
 

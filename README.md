@@ -187,13 +187,13 @@ project.
 | Fault | What it breaks | Caught by |
 |---|---|---|
 | `startup_no_kick` | the start-up kick devices are removed | the startup bench at slow and -40 C gives no value, because VPTAT never gets within 0.5 C |
-| `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C gives no figure, because VOUT is dead at the sample |
+| `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C misses the function row and gives no wake-up time, because VOUT is still dead at the sample |
 | `ctrl_no_sync` | OT_RAW passes one flip-flop instead of two | controller_bench |
 | `core_well_on_drain` | the guard ring of XMPB1's own well is joined to its drain strip, so the well sits on VSSA instead of B1 | LVS of `signoff/ptat_core.toml` (B1 unmatched) |
 
-Without the kick the loop stays at zero current after the ramp and after a wake, and at
-slow and -40 C the cycle bench's DC sweep finds the dead loop as well, so the cycle fault
-is caught by "is not running". The circuit fault that must move a model figure comes with
+Without the kick the loop stays at zero current after the ramp and after a wake. The DC
+analyses still find the running loop, so the cycle fault is caught by its sample error
+(63 C at slow and -40 C in the CI run). The circuit fault that must move a model figure comes with
 the model.
 
 ## Continuous integration
