@@ -623,14 +623,19 @@ Range crossings
 ---------------
 
 We ran every channel bench at twelve crossings of the ranges (``make crossings``, tables
-in ``doc/crossings.rst``, commit 373fcdd). The core holds everywhere: the nonlinearity is
-0.47 to 0.88 C, min_vds_ut 5.23 or more and max_ic 0.094 or less, the worst headroom at ff,
-1.08 V, 150 C. Both loops keep their margins and start-up stays under 11 us. Line misses
-at every crossing (0.51 to 7.49 C, the loop current moving 1.66 to 3.87 %), worst at ss and
-fs at 1.08 V. The cycle bench gives no wake-up time at every crossing at 150 C, nor at
-sf, 1.32 V, -40 C and with typical transistors and either set of passives at 27 C, because
-of the same slow wake of the bias loop as at the corners. The sample error reaches 1.70 C
-(sf, 1.32 V, 150 C), with one wrong flag there.
+in ``doc/crossings.rst``, commit d2d719f). The core holds everywhere: the nonlinearity is
+0.31 to 0.87 C, and only the stretch row misses, at sf and 1.32 V. Every loop keeps its
+margin and start-up stays under 12 us. Line misses at every crossing (0.52 to 7.61 C, the
+loop current moving 1.84 to 4.86 %), worst at sf and fs at 1.08 V. With the held X level
+the cycle bench's wake is 18.3 us or less, except at sf, 1.32 V and 150 C, where VOUT is
+not within 0.5 C before SAMPLE and the wake has no value, although the sample error is
+0.45 C. The first wake after power-on misses at five of the six hot crossings
+(20.2 to 26.0 us).
+
+The tempsweep runs print a summary of their 30 samples, which ``tools/crossings.py`` took
+for an unknown line, so the first tables of this run and of the run at commit 373fcdd
+called every tempsweep run a failure. The collector now leaves the summary to the sample
+rows that judge it.
 
 Buffer offset drift over mismatch
 ---------------------------------

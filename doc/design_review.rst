@@ -4,7 +4,8 @@ Design review
 This table follows each finding of the plan's review (DR-1 to DR-11) and of its second
 reading (R2-1 and R2-2) and of the review of the revision (RV-1 to RV-5) through the
 design. The status of DR-1 to DR-11 is that of the first cut on schematics, and that of
-R2-1 and RV-1 to RV-5 is that of the revised core and bias loop at commit 373fcdd. Figures
+R2-1 and RV-1 to RV-5 is that of the revised core and bias loop in the CI run at commit
+1d14cde. Figures
 name the bench and corner that made them.
 
 .. list-table::
@@ -116,8 +117,8 @@ name the bench and corner that made them.
      - A drawn ptat_core with DRC and LVS, a configuration of kind analog, and every
        temperature sweep on the freshly extracted core, failing if it is missing.
      - tempsweep on the extracted core
-     - Done. The core is drawn, make core-layout gives DRC 0, an LVS match and 0.73, 0.62
-       and 1.00 C on the extracted core (core_alone_tempsweep), and signoff/therm.toml
+     - Done. The core is drawn, make core-layout gives DRC 0, an LVS match and 0.60, 0.62
+       and 0.65 C on the extracted core (core_alone_tempsweep), and signoff/therm.toml
        simulates the extraction in every bench, the locked nonlinearity row's included.
        tempsweep takes the pair currents from unit counts and a measured core unit.
    * - R2-2
@@ -152,9 +153,11 @@ name the bench and corner that made them.
        and ms_vds_bow_mv
      - Confirmed. With ideal current sources, an ideal held VDS of 0.2 V gave 0.25 C at
        tt, against 6.8 C with the follower's VDS, and four-times-longer MS devices gave
-       6.0 C. The kept core holds every MS drain with a cascode and gives 0.73, 0.62 and
-       0.99 C at typ, slow and fast (tempsweep), and 0.76 C at ff, 1.08 V. The bow per
-       cell is 0.1 to 0.5 mV at fast, so the 0.2 mV budget is not met everywhere.
+       6.0 C. The kept core holds every MS drain with a cascode and gives 0.60, 0.62 and
+       0.65 C at typ, slow and fast (tempsweep), with the held-level bias loop. The bow per
+       cell was 0.1 to 0.5 mV at fast on the schematic at commit 373fcdd. On the
+       extracted core the CI run gives ms_vds_bow_mv of 5.0, 4.8 and 7.8 mV, so the
+       0.2 mV budget is not met, and the difference is not traced yet. Pending.
    * - RV-3
      - A 3 % loop-current bound uses the whole line budget before the copies and
        followers.
@@ -162,8 +165,8 @@ name the bench and corner that made them.
      - The loop current moves 1.5 % or less over the supply, and the copy and follower
        terms are budgeted.
      - line at typ, slow and fast
-     - Open. The redesigned loop moves 1.71, 1.85 and 1.63 % at typ, slow and fast
-       (line), against 47 % in the first cut. line_c is 1.13, 3.27 and 0.73 C; at slow
+     - Open. The redesigned loop moves 1.89, 1.97 and 1.95 % at typ, slow and fast
+       (line), against 47 % in the first cut. line_c is 1.19, 3.35 and 0.82 C; at slow
        the top cells' copies are near triode at 1.08 V. Pending.
    * - RV-4
      - The slope spread was blamed on the PMOS copies, which can only shift a step by a
@@ -182,5 +185,6 @@ name the bench and corner that made them.
      - The crossings are ff at 1.08 V and 150 C, ss at 150 C, sf, fs, and passives
        against transistors.
      - Crossings document
-     - Machinery built (make crossings, doc/crossings.rst), run on the revised design
-       at commit 373fcdd. The results are in the crossings document and pending.
+     - Machinery built (make crossings, doc/crossings.rst), run on the held-level bias
+       loop and the stacked buffer mirror at commit d2d719f. The results are in the
+       crossings document and pending.

@@ -96,6 +96,23 @@ def test_clean_run_passes_the_parser():
                    "rows": [{"row": "line", "verdict": "met", "detail": "0.25 C, at most 0.5"}], "failure": None}
 
 
+def test_mismatch_summary_is_not_a_figure():
+    text = ("tempsweep typ temp=27.0 vdd=1.2: nonlinearity_c=0.6, rise_mv=129.5\n"
+            "tempsweep typ temp=27.0 vdd=1.2 mismatch: nonlinearity_c=0.5..0.7(sigma 0.05), rise_mv=129..130(sigma 0.25)\n"
+            "row rise_spread, met on the schematic: 0.25 mV (at most 0.67) at typ, sigma of 30 samples\n")
+    run = crossings.parse_run("tempsweep", "typ", text, 0)
+    assert run["failure"] is None
+    assert run["figures"] == {"nonlinearity_c": 0.6, "rise_mv": 129.5}
+    assert [row["row"] for row in run["rows"]] == ["rise_spread"]
+
+
+def test_mismatch_summary_of_another_corner_is_a_failure():
+    text = ("tempsweep typ temp=27.0 vdd=1.2: nonlinearity_c=0.6\n"
+            "tempsweep slow temp=27.0 vdd=1.2 mismatch: nonlinearity_c=0.5..0.7(sigma 0.05)\n")
+    run = crossings.parse_run("tempsweep", "typ", text, 0)
+    assert run["failure"].startswith("unparsed line: tempsweep slow")
+
+
 # configuration
 def test_crossings_in_file_order():
     assert [corner["name"] for corner in crossings.crossings(CONFIG)] == ["sf_cold_low", "fs_hot_low"]

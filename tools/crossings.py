@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 WATCHED = ("circuits", "benches", "tools", "signoff", "crossings", "rtl")
 
 BENCH_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+) (?P<where>\w+=\S+(?: \w+=\S+)*): (?P<rest>.*)$")
+# A bench with sample rows also prints the spread of every figure over its samples.
+MISMATCH_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+) (?P<where>\w+=\S+(?: \w+=\S+)*) mismatch: (?P<rest>.*)$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 IGNORED = ("Not a sign-off.", "note:")
@@ -99,6 +101,10 @@ def parse_run(bench, corner, log_text, status):
     for line in lines:
         bench_match = BENCH_LINE.match(line)
         row_match = ROW_LINE.match(line)
+        mismatch_match = MISMATCH_LINE.match(line)
+        if mismatch_match and mismatch_match["bench"] == bench and mismatch_match["corner"] == corner:
+            # the sample rows judge the spread, and their verdicts follow as row lines
+            continue
         if bench_match and bench_match["bench"] == bench and bench_match["corner"] == corner:
             points += 1
             figures = _figures(bench_match["rest"])

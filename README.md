@@ -36,56 +36,61 @@ PD─┤startup ├──►│ ptat_bias  │───►│ ptat_core ├─VP
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads unless its
-row says extracted, and none is from the model. "CI run" is `signoff run signoff/therm.toml`
-as `make test` calls it, over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
--40 C) and fast (ff, 1.32 V, 150 C), and at -40 and 150 C where a row asks for both
-ends.
+Every channel bench simulates the drawn core's extraction (capacitance only) with the
+other blocks' schematics and their estimated wire loads, and no figure is from the model.
+"CI run" is `signoff run signoff/therm.toml` as `make test` calls it, at commit 1d14cde,
+over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
+150 C), and at -40 and 150 C where a row asks for both ends. signoff labels the channel's
+figures "schematic" because the other blocks are.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure (typ, slow, fast) | Run |
 |---|---|---|---|
-| Nonlinearity | 1.5 C | 0.73 C typ, 0.62 C slow, 0.99 C fast; 0.76 C at ff, 1.08 V | tempsweep, signoff sim at commit 373fcdd |
-| Nonlinearity, drawn core (extracted) | 1.5 C, own row | 0.73 C typ, 0.62 C slow, 1.00 C fast | core_alone_tempsweep, `make core-layout` at commit 373fcdd |
-| Nonlinearity stretch | 0.75 C | met at typ and slow, missed at fast (0.99 C) | tempsweep |
-| Slope | about 0.93 mV/K | 1.043 typ, 1.016 slow, 1.039 fast mV/K (VPTAT 1.10 to 1.14 times 0.93 mV/K times T, open) | tempsweep |
-| Pair headroom (min VDS / Ut) | 5, own row | 5.68 typ, 5.41 slow, 5.40 fast, 5.23 at ff, 1.08 V | tempsweep |
-| Pair inversion (max IC) | 0.1, own row | 0.090 typ, 0.087 slow, 0.088 fast, 0.086 at ff, 1.08 V | tempsweep |
-| Rise and fall spreads, 30 samples | sigma 0.67 mV, own rows | rise 0.27, 0.18, 0.23 mV; fall 0.19, 0.23, 0.18 mV (typ, slow, fast) | tempsweep, 30 samples |
-| Core cell loops | 45 deg and 1 us, own rows | 60.5 deg or more, 0.60 us or less | core_cells, every corner at -40 and 150 C |
-| Wake-up | 20 us | 19.6, 17.6, 18.0 us at -40 C (typ, slow, fast); no value at 150 C (missed) | cycle, signoff sim at commit 373fcdd |
-| Sample error | 0.5 C | at most 0.095 C at -40 C; 1.44 C typ, 0.18 C slow, 0.94 C fast at 150 C (missed) | cycle |
-| Flag decisions | 0 wrong | 0, except 1 at typ and 150 C (missed) | cycle |
-| Active current | 25 uA | 14.6 to 18.7 uA over the corners, -40 and 150 C | cycle |
-| Power-down current at 150 C | 1 uA | at most 0.22 uA (fast) | cycle |
-| Line sensitivity | 0.5 C | 1.13 C typ, 3.27 C slow, 0.73 C fast (missed) | line |
-| Bias loop current over the supply | 1.5 %, own row | 1.71 % typ, 1.85 % slow, 1.63 % fast (missed) | line |
-| Bias loop alone, 8x over 1x current | 1.1, own row | 1.10 to 1.17 | loop_alone, -40 and 150 C |
-| Triode gate headroom | 0.15 V, own row | 0.30 to 0.77 V | loop_alone, -40 and 150 C |
-| Start-up kick left once the loop runs | 0.1 %, own row | at most 5.2e-4 % | startup, -40 and 150 C |
-| Start-up after the ramp | 20 us | 2.8 to 10.8 us | startup |
-| Core loop phase margin | 45 deg | 48.6 to 115.8 deg | core_loop |
-| Buffer phase margin | 45 deg | 61.4 to 77.0 deg | buffer_loop |
+| Nonlinearity | 1.5 C | 0.60, 0.62, 0.65 C | tempsweep, CI run |
+| Nonlinearity, drawn core alone | 1.5 C, own row | 0.60, 0.62, 0.65 C | core_alone_tempsweep, `signoff run signoff/ptat_core.toml` in the same CI run |
+| Nonlinearity stretch | 0.75 C | met at every corner | tempsweep |
+| Slope | about 0.93 mV/K | 1.042, 1.016, 1.034 mV/K (VPTAT 1.10 to 1.14 times 0.93 mV/K times T, open) | tempsweep |
+| Pair headroom (min VDS / Ut) | 5, own row | 5.69, 5.42, 5.37 Ut; 5.20 Ut at ff, 1.08 V | tempsweep |
+| Pair inversion (max IC) | 0.1, own row | 0.090, 0.090, 0.088; 0.086 at ff, 1.08 V | tempsweep |
+| Rise and fall spreads, 30 samples | sigma 0.67 mV, own rows | rise 0.26, 0.12, 0.24 mV; fall 0.18, 0.18, 0.16 mV | tempsweep, 30 samples |
+| Core cell loops | 45 deg and 1 us, own rows | 54.7 deg or more, 0.69 us or less | core_cells |
+| Wake-up | 20 us | 4.8 and 17.6, 16.8 and 18.0, 3.8 and 16.8 us (-40 and 150 C) | cycle |
+| First wake after power-on | 20 us, own row | 16.5 and 24.1, 9.8 and 13.7, 16.2 and 23.4 us (missed at 150 C) | first_wake |
+| Wake after 1 ms of power-down | 20 us, own row | 11.5 and 26.8, 17.6 and 25.6, 10.9 and 12.2 us (missed at 150 C) | sleep_wake |
+| Sample error | 0.5 C | at most 0.32 C | cycle |
+| Flag decisions | 0 wrong | 0 | cycle |
+| Active current | 25 uA | 21.1 uA at typ, 27 C | cycle |
+| Power-down current at 150 C | 1 uA | 0.45, 0.41, 0.53 uA | cycle |
+| Line sensitivity | 0.5 C | 1.19, 3.35, 0.82 C (missed) | line |
+| Bias loop current over the supply | 1.5 %, own row | 1.89, 1.97, 1.95 % (missed) | line |
+| Bias loop alone, 8x over 1x current | 1.1, own row | 1.10 to 1.18 | loop_alone |
+| Triode gate headroom | 0.15 V, own row | 0.30 to 0.77 V | loop_alone |
+| Start-up kick left once the loop runs | 0.1 %, own row | at most 5.2e-4 % | startup |
+| Start-up after the ramp | 20 us | 2.9 to 11.6 us | startup |
+| Core loop phase margin | 45 deg | 47.5 to 123.2 deg | core_loop |
+| Buffer phase margin | 45 deg | 66.6 to 76.8 deg | buffer_loop |
 | Hysteresis, wrong flags | 0, own row | 0 | hysteresis |
 | Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench |
-| Buffer offset drift, -40 to 150 C | about 0.16 mV of the error budget | 0.94 mV worst at typ over 30 samples with the first cut's bias (no row yet) | buffer_offset |
+| Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.14, 0.12, 0.17 mV (no row yet) | buffer_offset, `signoff sim ... --samples 30` at commit d2d719f |
 | Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
-
-Unless a row names another run, the figures come from `signoff sim signoff/therm.toml BENCH
---corner CORNER` on the schematic netlists at commit 373fcdd, at -40 and 150 C where a row
-asks for both ends. None is from the model.
 
 ![VPTAT over temperature at the three corners](doc/figures/vptat.png)
 
 ![Two conversions at typ](doc/figures/cycle_typ.png)
 
-Both plots are made by `tools/plot_curves.py` from the tables of the CI run.
+![Wake at typ and 150 C](doc/figures/wake_150.png)
 
-Open problems, each with its figure, are in `signoff/pending`. The largest are the bias
-loop's wake at 150 C (it overshoots and its tail is still 6 % off when SAMPLE rises), the
-line sensitivity (the loop current still moves 1.6 to 1.85 % over the supply, and at slow
-the top cells' copies are near triode at 1.08 V), VPTAT's level, which the lift raises to
-1.10 to 1.14 times 0.93 mV/K times T, and the leakage compensation, which the held-VDS core
-does not have (see `doc/design_notes.rst`).
+![Rise and fall over 30 mismatch samples at typ](doc/figures/rise_fall_spread.png)
+
+The plots are made by `make figures` (`tools/plot_curves.py`) from the tables of the CI
+run.
+
+Open problems, each with its figure, are in `signoff/pending`. The largest are the wake
+after a long sleep and the first wake after power-on at 150 C (the bias loop rebuilds
+DRIVE at the pace of its slow mode of about 5 us), the line sensitivity (the loop current
+still moves 1.9 to 2.0 % over the supply, and at slow the top cells' copies are near triode
+at 1.08 V), VPTAT's level, which the lift raises to 1.10 to 1.14 times 0.93 mV/K times T,
+and the leakage compensation, which the held-VDS core does not have (see
+`doc/design_notes.rst`).
 
 The cycle bench converts volts to C with the slope that its own DC sweep fits at that
 corner. The device data behind the sizing are in `doc/device_data.rst`, the design
@@ -162,7 +167,7 @@ and no LU.b or wide-line space error in our own check (`make core-layout` and
 ![The drawn PTAT core](doc/figures/ptat_core_layout.png)
 
 The core's configuration `signoff/ptat_core.toml` simulates the extracted core in the
-schematic channel (0.73, 0.62 and 1.00 C at typ, slow and fast), and `signoff/therm.toml`
+schematic channel (0.60, 0.62 and 0.65 C at typ, slow and fast in the CI run), and `signoff/therm.toml`
 simulates the same extraction in every bench. Extraction numbers the devices afresh, so
 tempsweep takes the pair currents as each cell's unit count times a core unit, which it
 measures in the bias loop's XPA0 pair.
