@@ -206,5 +206,7 @@ the model.
 `.ci/run` installs the Debian and Python packages it needs, prints `signoff/pending`
 and calls `make test`, which draws the core, runs the unit tests and `make kit-rules`,
 and signs off `signoff/ptat_core.toml` and `signoff/therm.toml`. On a clean clone with an
-empty HOME the whole CI run took 3 min 10 s of wall time on 8 cores, the faults included.
-Both configurations end in SIGNOFF OPEN while rows stand in `signoff/pending`.
+empty HOME the CI run at commit 1d14cde took 25 min 52 s of wall time on 8 cores, the
+faults included, while `make crossings` ran beside it on three cores. The core's
+configuration ends in SIGNOFF PASS, and the channel's in SIGNOFF OPEN while its rows stand
+in `signoff/pending`.
