@@ -15,11 +15,7 @@ TRIM_TEMP = 25.0
 def figures(table):
     temps = np.asarray(table["temp-sweep"], dtype=float)
     offset = np.asarray(table["offset"], dtype=float)
-    ptat.check_span(temps, *TEMP_RANGE)
-
-    # A failed operating point replaced by a transient one leaves a dead core at that point.
-    for temp_c, vptat in zip(temps, table["vptat"]):
-        ptat.check_alive(vptat, temp_c)
+    ptat.check_sweep(temps, table["vptat"], *TEMP_RANGE)
 
     inside = (temps >= TEMP_RANGE[0]) & (temps <= TEMP_RANGE[1])
     cold, room, hot = (float(np.interp(point, temps, offset)) for point in (TEMP_RANGE[0], TRIM_TEMP, TEMP_RANGE[1]))

@@ -14,11 +14,7 @@ TEMP_RANGE = (-40.0, 150.0)
 def figures(table):
     temps = np.asarray(table["temp-sweep"], dtype=float)
     vptat = np.asarray(table["vptat"], dtype=float)
-    ptat.check_span(temps, *TEMP_RANGE)
-
-    # A failed operating point replaced by a transient one leaves a dead core at that point.
-    for temp_c, volts in zip(temps, vptat):
-        ptat.check_alive(volts, temp_c)
+    ptat.check_sweep(temps, vptat, *TEMP_RANGE)
 
     inside = (temps >= TEMP_RANGE[0]) & (temps <= TEMP_RANGE[1])
     slope, _ = ptat.fit_line(temps[inside], vptat[inside])

@@ -51,6 +51,17 @@ def check_alive(vptat, temp_c, what="VPTAT", subject="the core"):
                            f"{subject} is not running")
 
 
+def check_sweep(temp_c, vptat, low=-40.0, high=150.0):
+    """Raise unless a temperature sweep covers low to high and the core runs at every point.
+
+    A failed operating point that ngspice replaced by a transient one leaves a dead core at
+    that point only.
+    """
+    check_span(temp_c, low, high)
+    for temp, volts in zip(np.asarray(temp_c, dtype=float), np.asarray(vptat, dtype=float)):
+        check_alive(volts, temp)
+
+
 def settle_time(time, value, final, band, start, stop):
     """Time from start until value last enters final +- band before stop.
 
