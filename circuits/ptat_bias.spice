@@ -32,7 +32,7 @@ XPF VF PBIAS VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=3 ; follower drain, more t
 * for the next wake; X itself is pulled down then through the pair.
 XMN VDDA X PBIAS VSSA sg13_lv_nmos w=8u l=2u ng=1 m=4  ; four of the first cut's follower, X stays where it was at 8x the current
 XMNS PBIAS DRIVE VSSA VSSA sg13_lv_nmos w=0.48u l=20u ng=1 m=8 ; eight copies of MD, 16 units: the line slews after a wake and its pole clears the pair-gate loop
-XCX XH VSSA cap_cmim w=25u l=25u                       ; about 0.9 pF, less cost phase margin cold, 1.5 pF slowed the wake
+XCX XH VSSA cap_cmim w=25u l=25u                       ; about 0.9 pF, a smaller one cost phase margin cold and 1.5 pF slowed the wake
 XSH XH PD X VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1     ; smallest drain, XH drifts about 22 mV in 1 ms of power-down at ff, 1.32 V, 150 C
 
 * 8x drain cascode
