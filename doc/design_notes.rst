@@ -678,6 +678,84 @@ the loop's unit became 2u/12u, so it ran the buffer at about a third of its curr
 channel. Its diode is now the 2u/12u unit, and the phase margin is 66.6 to 76.8 degrees
 (buffer_loop at every corner at -40 and 150 C).
 
+Sampled noise
+-------------
+
+ngspice's devices are silent in transient and it has no periodic noise analysis, so the
+noise bench estimates the sampled noise from .noise. It runs the awake channel into the
+ADC load with the sample switch on and integrates the density at VOUT from 1 kHz to
+10 GHz. We start at the sampling rate because slower noise shifts successive samples
+alike and reads as a slow wander, and from 1 Hz to 1 kHz it adds only 24 uV at typ and
+27 C. The upper end lies two decades past the load's corner near 80 MHz, so nothing that
+the capacitor can follow is cut off. The post adds kT/C of the sample capacitor at the run
+temperature as a root-sum-square and converts to C with the slope that the bench fits from
+its own DC sweep. A kit rppd resistor alone in the same deck gives 1.00 times 4kTR at
+1 MHz at every corner, so the kit's OSDI resistor model carries its thermal noise.
+
+The estimate misses its 0.1 C budget at every corner (``signoff sim signoff/therm.toml noise``
+at typ, slow and fast, -40 and 150 C, commit 8aa1647, extracted core and the other blocks'
+schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise_c, C rms
+     - VOUT, uV
+     - kT/C, uV
+     - Capacitor, uV
+   * - typ, -40 C
+     - 0.242
+     - 249
+     - 40
+     - 166
+   * - typ, 150 C
+     - 0.331
+     - 341
+     - 54
+     - 207
+   * - slow, -40 C
+     - 0.249
+     - 251
+     - 38
+     - 157
+   * - slow, 150 C
+     - 0.349
+     - 351
+     - 51
+     - 193
+   * - fast, -40 C
+     - 0.244
+     - 249
+     - 42
+     - 173
+   * - fast, 150 C
+     - 0.331
+     - 338
+     - 57
+     - 217
+
+A run of the same deck with a summary of each device (typ, 150 C) shows where it comes
+from. On the capacitor (207 uV) the buffer gives 172 uV, the core 101 uV, the bias loop 49
+uV and the load's own devices 18 uV. In the buffer XRzero, XMinn, XMinp and XMsource give
+67 to 79 uV each. The density is 130 to 150 nV/sqrt(Hz) from 100 kHz to 1 MHz and falls
+past the buffer's closed-loop bandwidth of about 2 MHz. The band from 100 kHz to 10 MHz
+alone gives 195 uV. XRzero's share is about kT/C of the 1.35 pF XCmiller in series with it
+(66 uV at 150 C), which more current in the buffer does not lower. A larger Miller
+capacitor or a filter ahead of the sample, each checked against the wake row, is the next
+step. Listed as open.
+
+VOUT plus kT/C counts the load twice. Above the buffer's bandwidth VOUT carries the load's
+own resistor and switch noise (XRin 156 uV, XMsample 121 uV) and the induced gate noise of
+the input pair. The band above 80 MHz alone gives 266 uV of VOUT's 341 uV, and there the
+capacitor sees only 24 uV. The row's figure is therefore 1.5 to 1.8 times the noise on the
+capacitor. The bench also prints the noise on the capacitor itself (``cap_noise_uv``),
+which includes the load's share of kT/C and still misses at 0.15 to 0.21 C.
+
+ngspice's summary gives each OSDI device a total that is larger than the whole output
+noise, while the device's named parts add up to the total. The figures above sum the
+parts. ngspice also refuses .noise under KLU, so the deck keeps the default solver.
+
 Wide-line spacing in the kit's DRC deck
 ---------------------------------------
 

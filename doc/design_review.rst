@@ -84,8 +84,10 @@ name the bench and corner that made them.
      - The noise budget was under the sample capacitor's own kT/C.
      - low
      - Root-sum-square of kT/C, buffer and core under 0.1 C rms.
-     - .noise with the real load at 150 C
-     - Not built yet. Pending with the model.
+     - noise at typ, slow and fast at -40 and 150 C, .noise at VOUT into the real load
+       with kT/C of the sample capacitor
+     - Built, missed: 0.24 to 0.35 C rms, set by the buffer's own noise up to its
+       bandwidth of about 2 MHz (Design notes, Sampled noise). Pending.
    * - DR-9
      - The CI estimate left out faults and mismatch runs, and a transistor controller is
        slow.

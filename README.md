@@ -71,6 +71,8 @@ figures "schematic" because the other blocks are.
 | Hysteresis, wrong flags | 0, own row | 0 | hysteresis |
 | Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench |
 | Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.14, 0.12, 0.17 mV (no row yet) | buffer_offset, `signoff sim ... --samples 30` at commit d2d719f |
+| Sampled noise, estimate from .noise | 0.1 C rms | 0.24 and 0.33, 0.25 and 0.35, 0.24 and 0.33 C at -40 and 150 C (missed) | noise, `signoff sim` at commit 8aa1647 |
+| Kit resistor noise over 4kTR | 0.8 to 1.25, own row | 1.00 | noise |
 | Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
 
 ![VPTAT over temperature at the three corners](doc/figures/vptat.png)
@@ -88,9 +90,10 @@ Open problems, each with its figure, are in `signoff/pending`. The largest are t
 after a long sleep and the first wake after power-on at 150 C (the bias loop rebuilds
 DRIVE at the pace of its slow mode of about 5 us), the line sensitivity (the loop current
 still moves 1.9 to 2.0 % over the supply, and at slow the top cells' copies are near triode
-at 1.08 V), VPTAT's level, which the lift raises to 1.10 to 1.14 times 0.93 mV/K times T,
-and the leakage compensation, which the held-VDS core does not have (see
-`doc/design_notes.rst`).
+at 1.08 V), the sampled noise, which the buffer's own noise up to its bandwidth of about
+2 MHz puts at 2.4 to 3.5 times its budget, VPTAT's level, which the lift raises to 1.10 to
+1.14 times 0.93 mV/K times T, and the leakage compensation, which the held-VDS core does
+not have (see `doc/design_notes.rst`).
 
 The cycle bench converts volts to C with the slope that its own DC sweep fits at that
 corner. The device data behind the sizing are in `doc/device_data.rst`, the design
