@@ -9,6 +9,7 @@ CORNER ?= typ
 all: build
 
 include mk/controller.mk
+include mk/controller_flow.mk
 include mk/crossings.mk
 include mk/kit_rules.mk
 include mk/layout.mk

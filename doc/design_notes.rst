@@ -815,3 +815,31 @@ tops of the 12u/1u followers in the last NMOS row were then 21.8 um from the nea
 substrate tie, which our LU.b check flags and the kit's deck passes. That channel now
 ties the substrate to VSSA below the gap as well, at the cost of one 0.8 um track
 (49,142 um^2 in all).
+
+Controller flow
+---------------
+
+The stock final report of OpenROAD-flow-scripts gives only the worst setup slack over
+all corners (6_finish.rpt), and the hold slack only in its metrics, so neither corner
+can be read from it alone. A hook after the final report (``flow/corner_slack.tcl``)
+writes the worst setup and hold slack at slow and at fast on the extracted parasitics,
+and the controller_flow bench reads that report. The worst setup slack is 9.4102 ns at
+slow (9.7571 ns at fast), and the worst hold slack 0.1172 ns at fast (0.2632 ns at slow)
+(controller_flow, typ).
+
+OT_RAW first had only its 10 ns bound (set_max_delay). check_setup then reported an input
+without a delay and the synchroniser's first flip-flop as an unconstrained endpoint
+(OpenSTA on the build's Yosys netlist). The SDC now gives OT_RAW an input delay of 0 as
+well, keeps the bound with -ignore_clock_latency and removes only its hold check. That
+bound sets the setup figure, and the clocked paths keep about 600 ns.
+
+On the cells' track grid (0.48 by 0.42 um) the detailed router took five iterations and
+30 s to clear two Metal3 spacing violations. The platform's own tracks took four
+iterations and 13 s, both to zero violations and with slacks within 0.02 ns. The flow
+keeps the cells' grid, on which larger blocks routed in a third of the time (signoff's
+closing notes, ihp-sg13g2).
+
+The platform lists the kit clock gate sg13g2_lgcp_1 among its don't-use cells. That only
+keeps Yosys and the resizer from choosing it, and an instance in the RTL passes the
+whole flow. On a copy of the RTL with the gate on the counter's clock the flow gave
+9.0533 and 0.1111 ns and no violation.

@@ -1,0 +1,8 @@
+# After the tree: port budgets against its mean arrival, then setup and hold repair
+
+set ::clock_tree_built 1
+source $::env(THERM_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

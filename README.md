@@ -73,7 +73,9 @@ figures "schematic" because the other blocks are.
 | Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.14, 0.12, 0.17 mV (no row yet) | buffer_offset, `signoff sim ... --samples 30` at commit d2d719f |
 | Sampled noise, estimate from .noise | 0.1 C rms | 0.24 and 0.33, 0.25 and 0.35, 0.24 and 0.33 C at -40 and 150 C (missed) | noise, `signoff sim` at commit 8aa1647 |
 | Kit resistor noise over 4kTR | 0.8 to 1.25, own row | 1.00 | noise |
-| Trim error, model agreement, average current, controller slack and routing | see the limits | not built yet | pending |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns, own rows | 9.4102 and 0.1172 ns | controller_flow, `signoff sim ... --corner typ` |
+| Controller routing violations | 0 | 0 | controller_flow |
+| Trim error, model agreement, average current | see the limits | not built yet | pending |
 
 ![VPTAT over temperature at the three corners](doc/figures/vptat.png)
 
@@ -110,7 +112,8 @@ make test    # builds everything, runs the unit tests and signs off each configu
 ```
 
 `make test` needs ngspice 45 with XSPICE and its Icarus shim, Yosys with read_slang,
-Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest,
+Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest,
 and `signoff`, the sign-off command of this machine. `signoff` is a tool the project
 needs and does not contain, and its last line decides: only SIGNOFF PASS is signed off.
 While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
@@ -126,6 +129,7 @@ While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
 | `make unit` | the unit tests |
 | `make test` | build, unit tests and `signoff run` on each configuration in `signoff/` |
 | `make controller-bench` | the self-checking Icarus bench of the controller |
+| `make controller-flow` | the controller through OpenROAD-flow-scripts in `build/flow`, with its worst slack at slow and fast and its routing violations |
 | `make core-layout` | draws the core with Magic and signs it off alone: DRC, LVS, extraction and the core_alone_tempsweep |
 | `make core-layout-figure` | the core layout picture, from the GDS |
 | `make figures` | the README's curves from the tables of the last CI run (needs matplotlib in `PYTHON_EXE`) |
@@ -186,6 +190,28 @@ use the d_cosim model. On transistors the kit's flip-flops stopped the transient
 which puts one 86 us cycle well over 4 CPU-minutes. Through d_cosim one cycle run at
 slow and -40 C takes about 43 CPU-seconds, the DC sweep before it 0.6 s. `benches/ctrl_gates.spice` keeps the
 transistor-level deck.
+
+## Controller layout
+
+`tools/controller_flow.sh` takes `rtl/therm_ctrl.sv` through OpenROAD-flow-scripts on its
+ihp-sg13g2 platform (`flow/config.mk`, `flow/therm_ctrl.sdc`) in its own folder, `build/flow`
+or the bench's run folder. The flow reads the RTL as it is, and a kit cell instantiated in it
+comes from the Liberty that its Yosys reads. It repairs and times the kit's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5 % derate on cells and
+nets at both. The script prints the worst setup and hold slack over both corners after
+extraction and the detailed router's last violation count, which
+`tools/measure/flow_report.py` reads from the flow's own report and log.
+
+| Port | Constraint |
+|---|---|
+| CLK | 1 MHz, 50 % duty cycle, as the benches drive it |
+| START, SETTLE[6:0], RST_N | 0.1 to 400 ns after the registers' mean clock arrival (the chip's digital side) |
+| OT_RAW | asynchronous, 10 ns at most into the synchroniser, no hold check |
+| PD, SAMPLE, OT_FLAG, READY | 0 to 400 ns before the next mean clock arrival |
+
+The worst setup slack is that of OT_RAW's 10 ns bound. The clocked paths keep about
+600 ns. The run is deterministic (fixed router seed, same database at every step in two
+runs) and takes about 80 s on two cores.
 
 ## Planted faults
 
