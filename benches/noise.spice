@@ -1,10 +1,13 @@
-* noise: .noise of the awake channel at VOUT into the ADC load, and a kit rppd resistor against 4kTR
+* noise: .noise of the awake channel on the ADC's sample capacitor, and a kit rppd resistor against 4kTR
 
 * ngspice's devices are silent in transient and it has no periodic noise analysis, so the
-* sampled noise is an estimate from .noise: VOUT's density from 1 kHz, the sampling rate,
-* to 10 GHz, far past the load's corner near 80 MHz, with kT/C of the sample capacitor
-* added by tools/measure/noise.py. ngspice refuses .noise under KLU, so the deck keeps
-* the default solver.
+* sampled noise is an estimate from .noise: the density on the sample capacitor from
+* 1 kHz, the sampling rate, to 10 GHz, far past the load's corner near 80 MHz. The held
+* sample is the capacitor's voltage, and through the load's passive RC the resistor and
+* switch give it their kT/C by themselves, so nothing is added. VOUT also carries those
+* devices' wideband noise, which the capacitor never holds, so VOUT with kT/C added
+* counts the load twice and is printed only for comparison. ngspice refuses .noise under
+* KLU, so the deck keeps the default solver.
 
 * The operating point at ss and -40 C failed every stepping method without a shunt.
 * 1 pA/V on each node is far below every branch current of the channel.
@@ -54,13 +57,13 @@ let c_sample = @c.xload.xcsample.c1[capacitance]
 let r_test = v(RTEST) / 10n
 wrdata noise_op.txt temp_c vptat_op c_sample r_test
 
-* channel noise at VOUT
+* channel noise at VOUT, for comparison
 noise v(VOUT) VDDA dec 20 1k 10g
 setplot noise1
 let density = onoise_spectrum
 wrdata noise_vout.txt density
 
-* the same at the sample capacitor, load noise included
+* the sampled noise, at the sample capacitor with the load's own noise
 noise v(CAP) VDDA dec 20 1k 10g
 setplot noise3
 let density = onoise_spectrum

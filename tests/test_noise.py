@@ -16,11 +16,13 @@ CASES = ROOT / "tests" / "cases" / "noise"
 # Known answers of the generated runs: VOUT 153.636 uV from 1 kHz to 10 GHz
 # (1e-14 V^2/Hz times 1e5 ln 100 + 9e5 + 1e6 (1 - 1e-4) Hz), kT/C of 2 pF at 150 C
 # 54.047 uV, the capacitor 89.418 uV (4e-16 V^2/Hz times 19.989 MHz), slope 0.93 mV/K.
+# noise_c is the capacitor's figure alone, so a doubled VOUT must leave it alone.
 VOUT_UV = 153.636
 KTC_UV = 54.047
 CAP_UV = 89.418
 NOMINAL = {
-    "noise_c": math.hypot(VOUT_UV, KTC_UV) / 930,
+    "noise_c": CAP_UV / 930,
+    "noise_vout_c": math.hypot(VOUT_UV, KTC_UV) / 930,
     "noise_uv": VOUT_UV,
     "ktc_uv": KTC_UV,
     "slope_mv_per_k": 0.93,
@@ -69,10 +71,11 @@ def test_ktc_of_2pf_at_150c():
 @pytest.mark.parametrize("case, changes", [
     ("nominal", {}),
     ("wide_band", {}),
-    ("vout_doubled", {"noise_uv": VOUT_UV * math.sqrt(2), "noise_c": math.hypot(VOUT_UV * math.sqrt(2), KTC_UV) / 930}),
-    ("steep_slope", {"slope_mv_per_k": 1.116, "noise_c": math.hypot(VOUT_UV, KTC_UV) / 1116}),
+    ("vout_doubled", {"noise_uv": VOUT_UV * math.sqrt(2), "noise_vout_c": math.hypot(VOUT_UV * math.sqrt(2), KTC_UV) / 930}),
+    ("cap_doubled", {"cap_noise_uv": CAP_UV * math.sqrt(2), "noise_c": CAP_UV * math.sqrt(2) / 930}),
+    ("steep_slope", {"slope_mv_per_k": 1.116, "noise_c": CAP_UV / 1116, "noise_vout_c": math.hypot(VOUT_UV, KTC_UV) / 1116}),
     ("resistor_half", {"resistor_noise_ratio": 0.50005}),
-    ("cold_4pf", {"ktc_uv": 28.368, "noise_c": math.hypot(VOUT_UV, 28.368) / 930}),
+    ("cold_4pf", {"ktc_uv": 28.368, "noise_vout_c": math.hypot(VOUT_UV, 28.368) / 930}),
 ])
 def test_figures(case, changes):
     assert noise.figures(CASES / case) == approx({**NOMINAL, **changes})
@@ -94,6 +97,18 @@ def test_noise_volts_fails_on_a_bad_run(case):
         noise.noise_volts(CASES / case)
 
 
+@pytest.mark.parametrize("case, microvolts", [("nominal", CAP_UV), ("cap_doubled", CAP_UV * math.sqrt(2)),
+                                              ("vout_doubled", CAP_UV), ("wide_band", CAP_UV)])
+def test_sampled_volts_for_the_model(case, microvolts):
+    assert noise.sampled_volts(CASES / case) == pytest.approx(microvolts * 1e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["no_cap", "no_op", "dead_op", "garbled_cap", "cap_to_1ghz", "missing_folder"])
+def test_sampled_volts_fails_on_a_bad_run(case):
+    with pytest.raises(MeasureError):
+        noise.sampled_volts(CASES / case)
+
+
 # command line
 def test_post_prints_every_figure():
     result = run_post("nominal")
@@ -102,8 +117,9 @@ def test_post_prints_every_figure():
     assert figures == approx(NOMINAL)
 
 
-@pytest.mark.parametrize("case", ["no_vout", "no_op", "no_sweep", "vout_to_1ghz", "sweep_to_100", "dead_op",
-                                  "dead_at_80", "garbled", "missing_folder"])
+@pytest.mark.parametrize("case", ["no_vout", "no_cap", "no_op", "no_sweep", "vout_to_1ghz", "cap_to_1ghz",
+                                  "sweep_to_100", "dead_op", "dead_at_80", "garbled", "garbled_cap",
+                                  "missing_folder"])
 def test_bad_run_gives_no_figure(case):
     result = run_post(case)
     assert result.returncode != 0

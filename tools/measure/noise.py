@@ -1,4 +1,4 @@
-"""Sampled noise of the channel from .noise, in C of the slope fitted over -40 to 150 C, and the rppd resistor's noise against 4kTR."""
+"""Sampled noise of the channel from .noise on the sample capacitor, in C of the slope fitted over -40 to 150 C, and the rppd resistor's noise against 4kTR."""
 
 import argparse
 import math
@@ -99,21 +99,34 @@ def noise_volts(folder):
     return integrate(vout["frequency"], vout["density"]), ktc(point["temp_c"], point["c_sample"])
 
 
+def sampled_volts(folder):
+    """Integrated noise on the sample capacitor (V rms), the noise of one sampled reading,
+    from a run folder of benches/noise.spice.
+
+    The load's resistor and switch already give the capacitor its kT/C through the
+    passive RC, so nothing is added to this figure.
+    """
+    operating_point(_read(folder, OP_TABLE, ["temp_c", "vptat_op", "c_sample", "r_test"]))
+    cap = _read(folder, CAP_TABLE, ["frequency", "density"], min_rows=10)
+    return integrate(cap["frequency"], cap["density"])
+
+
 def figures(folder):
     sweep = _read(folder, TEMP_TABLE, ["temp-sweep", "vptat"], min_rows=10)
     ptat.check_sweep(sweep["temp-sweep"], sweep["vptat"], *TEMP_RANGE)
     slope, _ = ptat.fit_line(sweep["temp-sweep"], sweep["vptat"])
 
     point = operating_point(_read(folder, OP_TABLE, ["temp_c", "vptat_op", "c_sample", "r_test"]))
+    sampled = sampled_volts(folder)
     circuit, sampled_ktc = noise_volts(folder)
-    cap = _read(folder, CAP_TABLE, ["frequency", "density"], min_rows=10)
     resistor = _read(folder, RESISTOR_TABLE, ["frequency", "density"], min_rows=2)
     return {
-        "noise_c": math.hypot(circuit, sampled_ktc) / slope,
+        "noise_c": sampled / slope,
+        "noise_vout_c": math.hypot(circuit, sampled_ktc) / slope,
         "noise_uv": circuit * 1e6,
         "ktc_uv": sampled_ktc * 1e6,
         "slope_mv_per_k": slope * 1e3,
-        "cap_noise_uv": integrate(cap["frequency"], cap["density"]) * 1e6,
+        "cap_noise_uv": sampled * 1e6,
         "resistor_noise_ratio": resistor_ratio(resistor, point["temp_c"], point["r_test"]),
     }
 

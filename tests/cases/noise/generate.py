@@ -38,8 +38,8 @@ def vout_density(frequency, white=WHITE):
     return np.sqrt(power)
 
 
-def cap_density(frequency):
-    return CAP_WHITE * np.where(frequency > CAP_POLE, CAP_POLE / frequency, 1.0)
+def cap_density(frequency, white=CAP_WHITE):
+    return white * np.where(frequency > CAP_POLE, CAP_POLE / frequency, 1.0)
 
 
 def resistor_density(frequency, share=1.0, temp=TEMP):
@@ -86,18 +86,26 @@ doubled = nominal()
 doubled["noise_vout.txt"]["density"] = vout_density(doubled["noise_vout.txt"]["frequency"], WHITE * math.sqrt(2))
 write("vout_doubled", doubled)
 
+# twice the power density on the capacitor
+cap_doubled = nominal()
+cap_doubled["noise_cap.txt"]["density"] = cap_density(cap_doubled["noise_cap.txt"]["frequency"], CAP_WHITE * math.sqrt(2))
+write("cap_doubled", cap_doubled)
+
 # the sweep at 1.2 times the slope, as high as a running core may go
 steep = nominal()
 steep["noise_temp.txt"] = sweep(1.2 * SLOPE)
 steep["noise_op.txt"]["vptat_op"] = [1.2 * SLOPE * (TEMP + KELVIN)]
 write("steep_slope", steep)
 
-# VOUT from 10 Hz to 100 GHz with a large density outside the band, which must not count
+# VOUT and the capacitor from 10 Hz to 100 GHz with a large density outside the band,
+# which must not count
 wide = nominal()
 frequency = grid(10, 1e11)
 outside = (frequency < 1e3) | (frequency > 1e10)
 wide["noise_vout.txt"] = {"frequency": frequency,
                           "density": np.where(outside, 1e-3, vout_density(frequency))}
+wide["noise_cap.txt"] = {"frequency": frequency,
+                         "density": np.where(outside, 1e-3, cap_density(frequency))}
 write("wide_band", wide)
 
 # a kit resistor that gives half of 4kTR, and one that is silent
@@ -118,10 +126,15 @@ write("cold_4pf", cold)
 write("no_vout", nominal(), leave_out=("noise_vout.txt",))
 write("no_op", nominal(), leave_out=("noise_op.txt",))
 write("no_sweep", nominal(), leave_out=("noise_temp.txt",))
+write("no_cap", nominal(), leave_out=("noise_cap.txt",))
 
 stops_early = nominal()
 stops_early["noise_vout.txt"] = {key: values[:141 - 20] for key, values in stops_early["noise_vout.txt"].items()}
 write("vout_to_1ghz", stops_early)
+
+cap_stops_early = nominal()
+cap_stops_early["noise_cap.txt"] = {key: values[:141 - 20] for key, values in cap_stops_early["noise_cap.txt"].items()}
+write("cap_to_1ghz", cap_stops_early)
 
 sweep_short = nominal()
 sweep_short["noise_temp.txt"] = sweep(low=-40.0, high=100.0)
@@ -141,3 +154,10 @@ fields = lines[40].split()
 fields[1] = "1.0e-0x"
 lines[40] = " ".join(fields)
 (HERE / "garbled" / "noise_vout.txt").write_text("\n".join(lines) + "\n")
+
+write("garbled_cap", nominal())
+lines = (HERE / "garbled_cap" / "noise_cap.txt").read_text().splitlines()
+fields = lines[40].split()
+fields[1] = "2.0e-0x"
+lines[40] = " ".join(fields)
+(HERE / "garbled_cap" / "noise_cap.txt").write_text("\n".join(lines) + "\n")
