@@ -6,7 +6,8 @@
 Vdd VDDD 0 {vdd}
 
 * Clock, reset and start
-* 1 MHz with 20 ns edges, rising at 0.5 us + k us. START is seen at the edge at 2.5 us.
+* 1 MHz with 20 ns edges, rising at 0.5 us + k us. START is seen at the edge at 2.5 us,
+* and the gated clock lowers PD one edge later.
 Vclk CLK_SRC 0 PULSE(0 {vdd} 0.5u 20n 20n 480n 1u)
 Rclk CLK_SRC CLK 200
 Vrst RST_SRC 0 PWL(0 0 1.2u 0 1.22u {vdd})
@@ -15,9 +16,9 @@ Vstart START_SRC 0 PWL(0 0 2.1u 0 2.12u {vdd} 3.1u {vdd} 3.12u 0)
 Rstart START_SRC START 200
 
 * Comparator output
-* High for 1 us every 3 us from 0.2 us, so of the edges at 23.5, 24.5 and 25.5 us only
-* the middle one sees it high. The two-stage synchroniser latches that one at 26.5 us.
-Vot OT_SRC 0 PULSE(0 {vdd} 0.2u 50n 50n 950n 3u)
+* High for 1 us every 3 us from 1.2 us, so of the edges at 24.5, 25.5 and 26.5 us only
+* the middle one sees it high. The two-stage synchroniser latches that one at 27.5 us.
+Vot OT_SRC 0 PULSE(0 {vdd} 1.2u 50n 50n 950n 3u)
 Rot OT_SRC OT_RAW 1k
 
 * SETTLE = 20

@@ -1,23 +1,35 @@
-* controller gate netlist on transistors, one conversion with SETTLE = 20
+* controller gate netlist on transistors, 13 us of sleep and one conversion with SETTLE = 20
 
-* Needs the kit's stdcell SPICE and build/ctrl/therm_ctrl.spice (make ctrl) in [spice] include.
+* Needs the kit's stdcell SPICE in [spice] include and make ctrl.
+.include $ROOT/build/ctrl/therm_ctrl.spice
+
+* At the default chgtol (1e-14 C) the run stopped in the sleep on a too small timestep at
+* CLK, so we tighten it as in the hysteresis bench. At ss, 1.08 V and -40 C it still
+* stopped on clock edges until every node got 1 pS to ground, which adds about 0.2 nA.
+.option chgtol=1e-16 rshunt=1e12
 
 Vdd VDDD 0 {vdd}
 
 * Clock, reset and start
-* 1 MHz with 20 ns edges, rising at 0.5 us + k us. RST_N is released and START
-* raised between edges, so START is seen at the edge at 2.5 us.
-Vclk CLK_SRC 0 PULSE(0 {vdd} 0.5u 20n 20n 480n 1u)
+* 1 MHz with 1 ns edges, as from a clock buffer, rising at 0.5 us + k us. RST_N is released and START raised
+* between edges. The START detector sees START at the edge at 14.5 us, and the gated
+* clock lowers PD at 15.5 us.
+Vclk CLK_SRC 0 PULSE(0 {vdd} 0.5u 1n 1n 499n 1u)
 Rclk CLK_SRC CLK 200
 Vrst RST_SRC 0 PWL(0 0 1.2u 0 1.22u {vdd})
 Rrst RST_SRC RST_N 200
-Vstart START_SRC 0 PWL(0 0 2.1u 0 2.12u {vdd} 3.1u {vdd} 3.12u 0)
+Vstart START_SRC 0 PWL(0 0 14.1u 0 14.12u {vdd} 15.1u {vdd} 15.12u 0)
 Rstart START_SRC START 200
+
+* Input wires
+Cclk CLK 0 10f
+Crst RST_N 0 10f
+Cstart START 0 10f
 
 * Comparator output
 * High through the conversion and low 1.2 us before the edge that enters LATCH at
-* 26.5 us, so only a synchroniser short of a stage would latch the low.
-Vot OT_SRC 0 PWL(0 0 1.6u 0 1.62u {vdd} 25.3u {vdd} 25.32u 0)
+* 39.5 us, so only a synchroniser short of a stage would latch the low.
+Vot OT_SRC 0 PWL(0 0 1.6u 0 1.62u {vdd} 38.3u {vdd} 38.32u 0)
 Rot OT_SRC OT_RAW 200
 
 * SETTLE = 20
@@ -44,21 +56,33 @@ Cready READY 0 10f
 
 .control
 set num_threads=1
-save v(CLK) v(RST_N) v(PD) v(SAMPLE) v(OT_FLAG) v(READY) i(Vdd)
-tran 20n 29u
+set wr_singlescale
+set wr_vecnames
+
+* The 1 ns clock edges take steps far below a ns, which the default eight digits of the
+* table would print as repeated times.
+set numdgt=15
+save v(VDDD) v(CLK) v(RST_N) v(PD) v(SAMPLE) v(OT_FLAG) v(READY) i(Vdd)
+tran 20n 43u
 
 meas tran supply find v(VDDD) at=1u
 let half = supply / 2
 
-* Levels in reset (1 us) and in sleep before START (2 us)
+* Supply current table
+* tools/measure/ctrl_supply.py averages it over the sleep and over the time PD is low.
+let pd = v(PD)
+let iddd = -i(Vdd)
+wrdata ctrl_gates.txt pd iddd
+
+* Levels in reset (1 us) and in sleep before START (10 us)
 meas tran pd_reset find v(PD) at=1u
 meas tran sample_reset find v(SAMPLE) at=1u
 meas tran flag_reset find v(OT_FLAG) at=1u
 meas tran ready_reset find v(READY) at=1u
-meas tran pd_sleep find v(PD) at=2u
+meas tran pd_sleep find v(PD) at=10u
 
 * Edges
-meas tran clk_start when v(CLK)=half rise=3
+meas tran clk_start when v(CLK)=half rise=15
 meas tran pd_fall when v(PD)=half fall=1
 meas tran sample_rise when v(SAMPLE)=half rise=1
 meas tran sample_fall when v(SAMPLE)=half fall=1
@@ -66,21 +90,18 @@ meas tran ready_rise when v(READY)=half rise=1
 meas tran ready_fall when v(READY)=half fall=1
 meas tran flag_rise when v(OT_FLAG)=half rise=1
 meas tran pd_rise when v(PD)=half rise=1
-meas tran flag_end find v(OT_FLAG) at=28.9u
-
-* Idle supply current, clock running, after the conversion
-meas tran idle_current avg i(Vdd) from=28u to=29u
+meas tran flag_end find v(OT_FLAG) at=42.9u
 
 let settle_cycles = (sample_rise - pd_fall) / 1u
 let sample_cycles = (sample_fall - sample_rise) / 1u
 let ready_cycles = (ready_fall - ready_rise) / 1u
 let start_to_pd_ns = (pd_fall - clk_start) / 1n
 let ready_to_flag_ns = abs(flag_rise - ready_rise) / 1n
-let idle_current_ua = abs(idle_current) / 1u
 
 * Sequence errors against the state table
 * Each check that passes takes one off, so a missing measurement counts as an error.
-let errors = 11
+* PD falls one cycle after the edge that sees START, the START detector's latency.
+let errors = 12
 if pd_reset > half
   let errors = errors - 1
 end
@@ -94,6 +115,9 @@ if flag_reset < half
   let errors = errors - 1
 end
 if ready_reset < half
+  let errors = errors - 1
+end
+if abs(start_to_pd_ns - 1000) < 500
   let errors = errors - 1
 end
 if abs(settle_cycles - 20) < 0.1
@@ -120,7 +144,6 @@ echo "sample_cycles = $&sample_cycles"
 echo "ready_cycles = $&ready_cycles"
 echo "start_to_pd_ns = $&start_to_pd_ns"
 echo "ready_to_flag_ns = $&ready_to_flag_ns"
-echo "idle_current_ua = $&idle_current_ua"
 echo "sequence_errors = $&errors"
 .endc
 

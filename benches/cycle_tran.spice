@@ -17,7 +17,10 @@ VCLK CLK_SRC 0 PULSE(0 {vdd} 0.5u 20n 20n 0.48u 1u)
 RCLK CLK_SRC CLK 200
 VRST RST_SRC 0 PWL(0 0 2u 0 2.02u {vdd})
 RRST RST_SRC RST_N 1k
-VSTART START_SRC 0 PWL(0 0 3u 0 3.02u {vdd} 4.2u {vdd} 4.22u 0 40u 0 40.02u {vdd} 41.2u {vdd} 41.22u 0)
+
+* START is seen at 2.5 and 39.5 us, and PD falls one edge later, at 3.5 and 40.5 us, once
+* the controller's gated clock runs.
+VSTART START_SRC 0 PWL(0 0 2.2u 0 2.22u {vdd} 3.2u {vdd} 3.22u 0 39u 0 39.02u {vdd} 40.2u {vdd} 40.22u 0)
 RSTART START_SRC START 1k
 
 * SETTLE = 20 cycles (0010100)

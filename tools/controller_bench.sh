@@ -1,22 +1,23 @@
 #!/usr/bin/env bash
 # Controller testbench in Icarus, run from the project root.
-# With --gates it runs the synthesised netlist build/ctrl/therm_ctrl.v on the kit's
-# Verilog cell models (zero delay) in place of the RTL.
+# With --gates it runs the synthesised netlist build/ctrl/therm_ctrl.v in place of the RTL.
+# Both take the kit's Verilog cell models (zero delay), which hold the RTL's clock gate.
 set -euo pipefail
 
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/ctrl/bench}
 mkdir -p "$work"
 
+cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 design=("$root/rtl/therm_ctrl.sv")
-options=()
 if [[ ${1:-} == --gates ]]; then
-    cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
     [[ -f $root/build/ctrl/therm_ctrl.v ]] || { echo "build/ctrl/therm_ctrl.v is missing (make ctrl)" >&2; exit 1; }
-    design=("$root/build/ctrl/therm_ctrl.v" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
-    # Icarus can't read the cells' specify blocks, which only hold delays.
-    options=(-gno-specify)
+    design=("$root/build/ctrl/therm_ctrl.v")
 fi
+design+=("$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+
+# Icarus can't read the cells' specify blocks, which only hold delays.
+options=(-gno-specify)
 
 # Compile and run
 iverilog -g2012 "${options[@]}" -o "$work/tb_therm_ctrl.vvp" \

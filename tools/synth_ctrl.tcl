@@ -21,6 +21,11 @@ opt_clean -purge
 # Every output straight from a flip-flop
 select -assert-none o:* %ci1 c:* %i t:sg13g2_dfrbp_1 %d
 
+# One kit clock gate, and CLK into nothing but the gate and the START detector
+select -assert-count 1 t:sg13g2_lgcp_1
+select -assert-count 2 w:CLK %co1 c:* %i
+select -assert-count 1 w:CLK %co1 c:* %i t:sg13g2_dfrbp_1 %i
+
 stat -liberty $liberty
 check -assert
 write_verilog -noattr -noexpr build/ctrl/therm_ctrl.v

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench for therm_ctrl. Outputs are checked at every falling clock
-// edge, half a period after the rising edge that set them.
+// Self-checking testbench for therm_ctrl. Outputs and the gated clock are checked at every
+// falling clock edge, half a period after the rising edge that set them.
 module tb_therm_ctrl;
 
     localparam int PERIOD_NS = 1000;
@@ -17,6 +17,9 @@ module tb_therm_ctrl;
     int unknown_outputs = 0;
     int mismatches = 0;
     int model_conversions = 0;
+    int gated_edges = 0;
+    int cycle_gated_edges = 0;
+    bit gate_open = 1'b0;
     bit watching = 1'b0;
     integer seed = 7;
 
@@ -41,7 +44,11 @@ module tb_therm_ctrl;
 
     // Reference model
     // An explicit state machine runs beside the design and is compared at every falling edge.
-    typedef enum logic [1:0] {MODEL_SLEEP, MODEL_SETTLE, MODEL_SAMPLE, MODEL_LATCH} model_state_t;
+    // WAKE is the cycle after the edge that sees START, still with PD high. The clock gate
+    // passes every edge out of WAKE, SETTLE, SAMPLE and LATCH, and none out of SLEEP.
+    typedef enum logic [2:0] {
+        MODEL_SLEEP, MODEL_WAKE, MODEL_SETTLE, MODEL_SAMPLE, MODEL_LATCH
+    } model_state_t;
     model_state_t model_state;
     logic [7:0]   model_left;
     logic [1:0]   model_sync;
@@ -57,10 +64,12 @@ module tb_therm_ctrl;
             model_sync <= {model_sync[0], OT_RAW};
             case (model_state)
                 MODEL_SLEEP:
-                    if (START) begin
-                        model_state <= MODEL_SETTLE;
-                        model_left  <= (SETTLE == 7'd0) ? 8'd1 : {1'b0, SETTLE};
-                    end
+                    if (START)
+                        model_state <= MODEL_WAKE;
+                MODEL_WAKE: begin
+                    model_state <= MODEL_SETTLE;
+                    model_left  <= (SETTLE == 7'd0) ? 8'd1 : {1'b0, SETTLE};
+                end
                 MODEL_SETTLE:
                     if (model_left == 8'd1) begin
                         model_state <= MODEL_SAMPLE;
@@ -81,11 +90,36 @@ module tb_therm_ctrl;
     end
 
     always @(negedge CLK) begin
-        if (watching && {PD, SAMPLE, READY, OT_FLAG} !== {model_state == MODEL_SLEEP,
+        if (watching && {PD, SAMPLE, READY, OT_FLAG} !== {
+                model_state == MODEL_SLEEP || model_state == MODEL_WAKE,
                 model_state == MODEL_SAMPLE, model_state == MODEL_LATCH, model_flag}) begin
             mismatches++;
             fail($sformatf("differs from the reference model in state %s", model_state.name()));
         end
+    end
+
+    // Gated clock
+    // The gate's output is reached by its instance name, which synthesis keeps. The state is
+    // read at the rising edge before the model's update, and the rising gated edges since the
+    // last falling edge must be exactly one if the model was awake and none otherwise.
+    always @(posedge dut.clock_gate.GCLK) begin
+        gated_edges++;
+        cycle_gated_edges++;
+    end
+
+    always @(dut.clock_gate.GCLK)
+        if (watching && dut.clock_gate.GCLK !== 1'b0 && dut.clock_gate.GCLK !== 1'b1)
+            fail("gated clock unknown");
+
+    always @(posedge CLK)
+        gate_open = (model_state != MODEL_SLEEP);
+
+    always @(negedge CLK) begin
+        if (watching && gate_open && cycle_gated_edges != 1)
+            fail($sformatf("%0d gated clock edges in an awake cycle", cycle_gated_edges));
+        if (watching && !gate_open && cycle_gated_edges != 0)
+            fail($sformatf("%0d gated clock edges in a sleep cycle", cycle_gated_edges));
+        cycle_gated_edges = 0;
     end
 
     task automatic fail(input string what);
@@ -106,22 +140,30 @@ module tb_therm_ctrl;
     endtask
 
     task automatic expect_sleep(input int cycles, input logic flag, input string what);
+        int edges;
+
+        edges = gated_edges;
         repeat (cycles) begin
             @(negedge CLK);
             expect_outputs(1'b1, 1'b0, 1'b0, what);
             expect_flag(flag, what);
         end
+        if (gated_edges != edges)
+            fail($sformatf("%s: %0d gated clock edges in sleep", what, gated_edges - edges));
     endtask
 
     // One conversion, checked cycle by cycle.
     // START is raised for the edge that begins the conversion. With start_inside it also
-    // stays high for every later edge up to and including the one that leaves LATCH.
+    // stays high for every later edge up to and including the one that leaves LATCH. The
+    // gated clock must pass the settle cycles plus six edges, from the one that lowers PD to
+    // the one that raises it.
     // flip_edge = 1 changes OT_RAW to flip_value 5 ns before the edge that enters LATCH,
     // 2 before the edge ahead of that one and 3 before the one ahead again (0: no change).
     task automatic convert(input logic [6:0] settle, input logic ot, input bit start_inside,
                            input int flip_edge, input logic flip_value, input logic expected_flag,
                            input string name);
         int settle_cycles;
+        int edges;
         logic old_flag;
 
         settle_cycles = (settle == 7'd0) ? 1 : settle;
@@ -132,6 +174,12 @@ module tb_therm_ctrl;
         SETTLE = settle;
         OT_RAW = ot;
         START = 1'b1;
+        edges = gated_edges;
+
+        @(negedge CLK);
+        START = start_inside;
+        expect_outputs(1'b1, 1'b0, 1'b0, {name, ": wake"});
+        expect_flag(old_flag, {name, ": flag held in wake"});
 
         for (int cycle = 0; cycle < settle_cycles; cycle++) begin
             @(negedge CLK);
@@ -160,6 +208,9 @@ module tb_therm_ctrl;
         START = 1'b0;
         expect_outputs(1'b1, 1'b0, 1'b0, {name, ": sleep after latch"});
         expect_flag(expected_flag, {name, ": flag after latch"});
+        if (gated_edges - edges != settle_cycles + 6)
+            fail($sformatf("%s: %0d gated clock edges in the conversion, expected %0d", name,
+                           gated_edges - edges, settle_cycles + 6));
 
         // Flag held through sleep
         OT_RAW = !expected_flag;
@@ -226,7 +277,7 @@ module tb_therm_ctrl;
         convert(7'd4, 1'b1, 1'b0, 0, 1'b0, 1'b1, "before reset in sample");
         @(negedge CLK);
         START = 1'b1;
-        repeat (6) @(negedge CLK);
+        repeat (7) @(negedge CLK);
         START = 1'b0;
         expect_outputs(1'b0, 1'b1, 1'b0, "sampling before reset");
         #(PERIOD_NS / 3);
@@ -244,7 +295,7 @@ module tb_therm_ctrl;
         OT_RAW = 1'b1;
         SETTLE = 7'd2;
         START = 1'b1;
-        repeat (7) @(negedge CLK);
+        repeat (8) @(negedge CLK);
         START = 1'b0;
         expect_outputs(1'b0, 1'b0, 1'b1, "latch before reset");
         expect_flag(1'b1, "latch before reset");
