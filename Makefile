@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all build typ corners tempsweep test unit signoff figures clean
+.PHONY: all build typ corners tempsweep model test unit signoff figures clean
 
 all: build
 
@@ -29,6 +29,10 @@ corners: build
 # VPTAT from -40 to 150 C, e.g. make tempsweep CORNER=slow
 tempsweep: build
 	$(SIGNOFF) sim signoff/therm.toml tempsweep --corner $(CORNER)
+
+# Trimmed error over temperature and 30 mismatch samples from the model, e.g. make model CORNER=fast
+model: build
+	$(SIGNOFF) sim signoff/therm.toml model --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

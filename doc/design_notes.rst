@@ -184,6 +184,60 @@ instead (benches/ctrl_gates.spice keeps the transistor-level deck). A cycle run 
 and -40 C takes 61 CPU-seconds that way. The comparator's hysteresis bench, which keeps
 one kit flip-flop, sets chgtol to 1e-16.
 
+Controller clock gate
+---------------------
+
+The first cut clocked all 14 flip-flops of the controller through SLEEP. The clock now
+passes the kit's clock gate sg13g2_lgcp_1, and only the START detector stays on CLK. The
+detector holds its output until PD has fallen. A detector that could change on the gated
+edge that reads it would race the gate's delay on silicon, and in Icarus at zero delay the
+order of the two is not defined at all. PD therefore falls one cycle after the edge that
+sees START, and the cycle bench raises START a cycle earlier so that its conversions keep
+their times.
+
+The transistor-level deck (benches/ctrl_gates.spice, averaged by
+tools/measure/ctrl_supply.py) first ran with the 20 ns clock edges of the channel
+benches. It gave 0.209 uA of VDDD current in sleep at typ, against 1.416 uA with the
+first cut's netlist, and 0.686 against 1.563 uA while PD is low. In the first cut those
+slow edges reached the clock input of every flip-flop, so most of its current was
+short-circuit current in those inputs. The gated flip-flops see the gate's own sharp
+edge, which is why the active current fell as well. With 1 ns clock edges, as from a
+clock buffer, the sleep current is 0.043 uA with the gate and 0.252 uA without it (the
+same netlists for 12 us, averaged from 2.5 to 11.5 us). What is left in sleep is the
+gate's clock inverters, the detector and about 10 nA of leakage at typ. At ff, 1.32 V and
+150 C the cells' leakage takes over, 4.23 uA in sleep.
+
+The deck now has 1 ns clock edges and gives, for the model's average current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sleep, uA
+     - PD low, uA
+   * - typ
+     - 0.043
+     - 0.451
+   * - slow
+     - 0.025
+     - 0.373
+   * - fast
+     - 4.231
+     - 4.855
+
+These are from the model's controller run (benches/ctrl_gates.spice through the
+corner's header, 43 us, about 5 CPU-minutes each).
+
+The deck failed four times on the way. At the default chgtol it stopped at 37 us, in the
+sleep, on a too small timestep at CLK, so it sets chgtol to 1e-16 as the hysteresis bench
+does. Its supply measure read v(VDDD), which the save line left out, so every measure
+after it failed. VDDD is now saved. At ss, 1.08 V and -40 C it stopped on clock edges
+between 14.5 and 18 us, on RST_N or CLK, with 20 ns edges and any of a lower chgtol, a
+10 ns step limit, gmin 1e-15, trap or maxord 2. 1 ns edges with 1 pS on every node
+(rshunt 1e12, about 0.2 nA in all) ran through. The sub-ns steps at those edges then
+printed as repeated times in the table at eight digits, which the post refuses, so the
+deck prints fifteen.
+
 One analysis per cycle run
 --------------------------
 
@@ -823,9 +877,9 @@ The stock final report of OpenROAD-flow-scripts gives only the worst setup slack
 all corners (6_finish.rpt), and the hold slack only in its metrics, so neither corner
 can be read from it alone. A hook after the final report (``flow/corner_slack.tcl``)
 writes the worst setup and hold slack at slow and at fast on the extracted parasitics,
-and the controller_flow bench reads that report. The worst setup slack is 9.4102 ns at
-slow (9.7571 ns at fast), and the worst hold slack 0.1172 ns at fast (0.2632 ns at slow)
-(controller_flow, typ).
+and the controller_flow bench reads that report. The worst setup slack is 9.0423 ns at
+slow (9.6027 ns at fast), and the worst hold slack 0.1217 ns at fast (0.2127 ns at slow)
+(controller_flow, with the clock gate).
 
 OT_RAW first had only its 10 ns bound (set_max_delay). check_setup then reported an input
 without a delay and the synchroniser's first flip-flop as an unconstrained endpoint
@@ -840,6 +894,58 @@ keeps the cells' grid, on which larger blocks routed in a third of the time (sig
 closing notes, ihp-sg13g2).
 
 The platform lists the kit clock gate sg13g2_lgcp_1 among its don't-use cells. That only
-keeps Yosys and the resizer from choosing it, and an instance in the RTL passes the
-whole flow. On a copy of the RTL with the gate on the counter's clock the flow gave
-9.0533 and 0.1111 ns and no violation.
+keeps Yosys and the resizer from choosing it, and the instance in the RTL passes the
+whole flow. The figures above are with the gate in place, and the router ends with no
+violation (``signoff sim signoff/therm.toml controller_flow``, 55 s).
+
+Model
+-----
+
+``model/therm_model.py`` writes VPTAT as the sum of the four cells' steps,
+S(T) = sum of Ut ln(1 + 8 m(k, T)), times a gain plus an offset. The cell ratios m(k, T)
+come from the bias loop's unit current over temperature (``benches/model_mirror.spice``)
+and the cells' unit counts (8, 4, 2 and 1), less the junction leakage of each V and Y
+node. That leakage is the per-um drain leakage of one off 3.6 um finger at 0.2 V
+(``benches/model_leakage.spice``) times the widths on the node, read from the core's
+schematic. Gain and offset come from the channel's VOUT at -12 and 122 C
+(``benches/model_points.spice``), and the noise from the noise bench's own .noise run on the
+sample capacitor. Every run is made by the model's command at the run's corner, the
+nominal ones with mm_ok = 0 on every kit device. The model never sees the transistor
+sweep it is compared with (``benches/model_sweep.spice``).
+
+A mismatch sample repeats the -12 and 122 C points on its own netlist, is trimmed at 25 C
+and converted with the nominal slope, and adds two draws of the noise, one at 25 C and one
+at the error temperature. The errors are printed signed, so the 3-sigma statistic sees
+both signs.
+
+The model misses its agreement of 0.3 C at typ. Four ways were tried, each on the same
+transistor sweep (typ, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - agreement_c, C
+   * - Ut ln 9 per cell, straight line through -12 and 122 C
+     - 0.525 (on VPTAT)
+   * - m(T) from the unit current and leakage, as built
+     - 0.574
+   * - m(T) with each cell's pair ratio from grounded-source runs of its own devices
+     - 0.68
+   * - S(T) from the bias loop's shapes (R minus A, A, the lift)
+     - 2.95 to 4.08
+
+The cells' ratios from their own MC and MS currents in the core are flat within 0.15 %
+over temperature, so the model's S(T) is nearly a straight line in T, bent only by the
+leakage at the hot end. The transistor curve is not: its own nonlinearity is 0.60 C at
+typ (tempsweep). Each cell's step in the core is 1.12 to 1.16 times Ut ln(1 + 8 m), and
+the excess comes from barrier lowering at the held VDS and from the lift, whose drop bows
+by about 150 uV over temperature. None of the block runs gives that excess alone, and a
+model that took it from the channel's sweep would be fitted to the curve it is compared
+with, so the row stays open with 0.574 C.
+
+Because agreement_c already misses, a fault can't show through it. The model's fault
+(``tests/faults/bias_pair_small.patch``) draws the bias loop's 1x pair device at a tenth
+of its width and length, which leaves its W/L but raises the loop current about fourfold
+and its threshold mismatch about tenfold. Over 30 samples at typ the trimmed error at
+150 C then spreads to 1.37 C sigma (4.1 C at 3 sigma), and trim_error_150 misses.

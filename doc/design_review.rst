@@ -3,10 +3,10 @@ Design review
 
 This table follows each finding of the plan's review (DR-1 to DR-11) and of its second
 reading (R2-1 and R2-2) and of the review of the revision (RV-1 to RV-5) through the
-design. The status of DR-1 to DR-11 is that of the first cut on schematics, and that of
-R2-1 and RV-1 to RV-5 is that of the revised core and bias loop in the CI run at commit
-1d14cde. Figures
-name the bench and corner that made them.
+design. The status of DR-1 to DR-11 is that of the first cut on schematics, except DR-3,
+DR-8, DR-10 and R2-2, whose status is that of the model, the noise bench and the clock
+gate. The status of R2-1 and RV-1 to RV-5 is that of the revised core and bias loop in the
+CI run at commit 1d14cde. Figures name the bench and corner that made them.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,10 @@ name the bench and corner that made them.
      - Slope and offset from runs near -12 and 122 C with leakage removed.
      - model agreement_c at typ, and a fault that gives one mirror a temperature-dependent
        ratio
-     - Not built yet. The model and its fault are pending.
+     - Built, missed: agreement_c is 0.574 C at typ against 0.3 C in four recorded ways,
+       because the cells' steps carry barrier lowering and the lift's bow beyond
+       Ut ln(1 + 8 m) (Design notes, Model). Pending. With agreement_c already missed, the
+       model's fault (bias_pair_small) is caught by trim_error_150 at typ instead.
    * - DR-4
      - The cycle bench judged the circuit against itself, so a dead core passed.
      - high
@@ -104,7 +107,11 @@ name the bench and corner that made them.
      - The model counts VDDD; in SLEEP only the START detector is clocked, through the
        kit's clock gate.
      - model at fast, with the controller's current from the cycle bench
-     - Not built yet. The clock gate and the average-current row are pending.
+     - Built. The kit's sg13g2_lgcp_1 gates every flip-flop but the START detector, and the
+       controller draws 0.043 uA in sleep against 0.252 uA without the gate (ctrl_gates on
+       transistors, typ). The model counts it from the same deck, because the cycle bench
+       runs the controller in d_cosim and has no VDDD current. Average current 0.91 uA at
+       typ (model).
    * - DR-11
      - The ADC load was wired permanently, so the sample kick was never seen.
      - low
@@ -129,7 +136,8 @@ name the bench and corner that made them.
      - The trim_error figures are printed signed; the magnitude rule applies only to
        figures judged one run at a time.
      - A test of the model with samples of both signs and a known sigma
-     - Not built yet. The rule stands in the pending description of the model.
+     - Built. The model prints signed errors, and
+       test_trim_code_spread_over_samples_of_both_signs holds it.
    * - RV-1
      - An active drive on cell 1 works in deep triode at ff and 150 C, so its local loop
        is about 400 times slower there than at ss and -40 C.

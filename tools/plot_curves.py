@@ -2,6 +2,7 @@
 """Plot the channel's main curves from the tables of a signoff run."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,9 @@ from tools.measure.wrdata import MeasureError, read_table  # noqa: E402
 CORNERS = ("typ", "slow", "fast")
 NOTE = "drawn core extracted, other blocks schematic, {run}; plotted by tools/plot_curves.py"
 SPREAD_SIGMA_MAX_MV = 0.67  # the rise_spread and fall_spread rows of signoff/therm.toml
+TRIM_ERROR_MAX_C = 3.0  # the trim_error rows of signoff/therm.limits.toml
+MODEL_NOTE = "model fed by block runs on the drawn core's extraction, {run}; plotted by tools/plot_curves.py"
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def vptat_figure(spec, run, out):
@@ -138,6 +142,57 @@ def spread_figure(spec, run, out):
     figure.savefig(out, dpi=90)
 
 
+def printed_figures(path):
+    """{name: value} of the 'name = number' lines of a command bench's log."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}: '{line.strip()}' is not a figure") from None
+    return found
+
+
+def trim_figure(spec, run, out):
+    """Mean and 3-sigma band of the model's trimmed error over the mismatch samples of each corner."""
+    from model.therm_model import ERROR_TEMPS, TRIM_TEMP
+
+    temps = [TRIM_TEMP] + [temp for _, temp in ERROR_TEMPS]
+    order = np.argsort(temps)
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for corner in CORNERS:
+        logs = sorted((spec / "model").glob(f"{corner}_sample_*/command.log"))
+        if len(logs) < 2:
+            raise MeasureError(f"{spec / 'model'} holds {len(logs)} {corner} samples, at least 2 are needed")
+        errors = []
+        for path in logs:
+            found = printed_figures(path)
+            try:
+                errors.append([0.0] + [found[f"trim_error_{name}_c"] for name, _ in ERROR_TEMPS])
+            except KeyError as missing:
+                raise MeasureError(f"{path}: no figure {missing}") from None
+        errors = np.asarray(errors)
+        mean, sigma = errors.mean(axis=0), errors.std(axis=0, ddof=1)
+        x = np.asarray(temps)[order]
+        line, = axis.plot(x, mean[order], marker="o", label=f"{corner}, mean of {len(logs)}")
+        axis.fill_between(x, (mean - 3 * sigma)[order], (mean + 3 * sigma)[order], color=line.get_color(),
+                          alpha=0.2)
+    axis.axhline(TRIM_ERROR_MAX_C, color="0.4", linestyle="--", linewidth=0.8, label="limit")
+    axis.axhline(-TRIM_ERROR_MAX_C, color="0.4", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("error after the 25 C trim (C)")
+    axis.grid(True)
+    axis.legend(fontsize=7)
+    figure.suptitle("Trimmed error with its 3-sigma band", fontsize=9)
+    figure.text(0.01, 0.005, MODEL_NOTE.format(run=run), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/therm/spec", help="spec folder of a signoff run")
@@ -152,6 +207,7 @@ def main(argv=None):
         cycle_figure(spec, arguments.run, out / "cycle_typ.png")
         spread_figure(spec, arguments.run, out / "rise_fall_spread.png")
         wake_figure(spec, arguments.run, out / "wake_150.png")
+        trim_figure(spec, arguments.run, out / "trim_error.png")
     except MeasureError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

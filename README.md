@@ -73,7 +73,7 @@ figures "schematic" because the other blocks are.
 | Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.14, 0.12, 0.17 mV (no row yet) | buffer_offset, `signoff sim ... --samples 30` at commit d2d719f |
 | Sampled noise, estimate from .noise | 0.1 C rms | 0.24 and 0.33, 0.25 and 0.35, 0.24 and 0.33 C at -40 and 150 C (missed) | noise, `signoff sim` at commit 8aa1647 |
 | Kit resistor noise over 4kTR | 0.8 to 1.25, own row | 1.00 | noise |
-| Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns, own rows | 9.4102 and 0.1172 ns | controller_flow, `signoff sim ... --corner typ` |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns, own rows | 9.0423 and 0.1217 ns | controller_flow |
 | Controller routing violations | 0 | 0 | controller_flow |
 | Trim error, model agreement, average current | see the limits | not built yet | pending |
 
@@ -125,6 +125,7 @@ While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
 | `make typ` | the cycle bench at typ, 27 C (and the rows' -40 and 150 C points) |
 | `make corners` | the cycle bench at every corner at -40 and 150 C |
 | `make tempsweep CORNER=slow` | VPTAT from -40 to 150 C at one corner |
+| `make model CORNER=fast` | the model at one corner: its block runs, agreement with the transistors and average current, and the trimmed error over 30 mismatch samples |
 | `make build` | the controller's gate netlist and co-simulation model, and the core's GDS |
 | `make unit` | the unit tests |
 | `make test` | build, unit tests and `signoff run` on each configuration in `signoff/` |
@@ -138,8 +139,6 @@ While rows stand in `signoff/pending` a run ends in SIGNOFF OPEN at best.
 
 `python3 tools/mismatch_groups.py --corner typ` runs tempsweep over 30 mismatch samples with
 one device group's mismatch switched off at a time (about a minute on 8 cores).
-
-Still to come: `make model CORNER=...` (trimmed error over temperature and mismatch).
 
 ## Blocks and ports
 
@@ -191,6 +190,17 @@ which puts one 86 us cycle well over 4 CPU-minutes. Through d_cosim one cycle ru
 slow and -40 C takes about 43 CPU-seconds, the DC sweep before it 0.6 s. `benches/ctrl_gates.spice` keeps the
 transistor-level deck.
 
+The controller's clock is gated in SLEEP by the kit's clock gate `sg13g2_lgcp_1`, and only
+the START detector, one flip-flop, stays on the free-running clock. PD therefore falls one
+clock cycle after the edge that sees START, a cycle later than in the first cut, and the
+channel benches raise START a cycle earlier to keep their conversions where they were.
+`benches/ctrl_gates.spice` runs the gate netlist on transistors through 13 us of sleep and
+one conversion and writes its VDDD current, which `tools/measure/ctrl_supply.py` averages
+over the sleep and over the time PD is low. The model runs it for the controller's share
+of the average current. With 1 ns clock edges the controller draws 0.043 uA in sleep at
+typ, against 0.252 uA without the gate, and 0.45 uA while PD is low. At ff, 1.32 V and
+150 C its cells leak 4.2 uA.
+
 ## Controller layout
 
 `tools/controller_flow.sh` takes `rtl/therm_ctrl.sv` through OpenROAD-flow-scripts on its
@@ -223,12 +233,12 @@ project.
 | `startup_no_kick` | the start-up kick devices are removed | the startup bench at slow and -40 C gives no value, because VPTAT never gets within 0.5 C |
 | `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C misses the function row and gives no wake-up time, because VOUT is still dead at the sample |
 | `ctrl_no_sync` | OT_RAW passes one flip-flop instead of two | controller_bench |
+| `bias_pair_small` | the bias loop's 1x pair device is drawn at a tenth of its width and length | the model at typ: its trimmed error at 150 C spreads past 3 C at 3 sigma over 30 samples (trim_error_150) |
 | `core_well_on_drain` | the guard ring of XMPB1's own well is joined to its drain strip, so the well sits on VSSA instead of B1 | LVS of `signoff/ptat_core.toml` (B1 unmatched) |
 
 Without the kick the loop stays at zero current after the ramp and after a wake. The DC
 analyses still find the running loop, so the cycle fault is caught by its sample error
-(63 C at slow and -40 C in the CI run). The circuit fault that must move a model figure comes with
-the model.
+(63 C at slow and -40 C in the CI run).
 
 ## Continuous integration
 
