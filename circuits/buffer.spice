@@ -6,8 +6,8 @@
 XMtail TAIL PBF VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=5 ; five units, 2.5 uA, so the slew and the unity-gain frequency keep up with the larger XCmiller
 
 * input pair
-XMinp FIRST INP TAIL VDDA sg13_lv_pmos w=8u l=3u ng=2 ; well on VDDA: body effect lifts TAIL at 150 C, and half of 16u keeps the well junctions under the sleep budget
-XMinn MIRROR INN TAIL VDDA sg13_lv_pmos w=8u l=3u ng=2 ; matches XMinp
+XMinp FIRST INP TAIL VDDA sg13_lv_pmos w=16u l=3u ng=4 ; twice the first cut's width, so at 1.25 uA the pair's VSG still leaves the tail saturated at ss, 1.08 V and 150 C; well on VDDA, where body effect lifts TAIL at 150 C
+XMinn MIRROR INN TAIL VDDA sg13_lv_pmos w=16u l=3u ng=4 ; matches XMinp
 
 * self-cascoded mirror
 XMcascode_in MIRROR MIRROR MID_IN VSSA sg13_lv_nmos w=30u l=1u ng=5 ; W/L 120 times the stack's, so the stack below sits at a few UT of VDS, 2.5 times the first cut's for the 2.5 uA tail
@@ -27,8 +27,8 @@ XMdrive MID_DRIVE FIRST VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 m=6 ; 3 uA, VGS 
 XMsource OUT PBF VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=6 ; six units, 3 uA
 
 * compensation
-XRzero FIRST ZERO VSSA rppd w=0.5u l=150u ; about 75 kohm, above 1/gm2 at every corner, and on XCmiller the same zero as the first cut's 150 kohm on 1.35 pF; lower values lost phase and raised the noise
-XCmiller ZERO OUT cap_cmim w=60u l=60u ; 5.4 pF, 3600 um2, four times the first cut's to lower the first stage's share of the sampled noise
+XRzero FIRST ZERO VSSA rppd w=0.5u l=124u ; about 62 kohm, above 1/gm2 at every corner, for a zero near 330 kHz on XCmiller; lower values lost phase and raised the noise
+XCmiller ZERO OUT cap_cmim w=72u l=72u ; 7.8 pF, 5184 um2, 5.8 times the first cut's to lower the first stage's share of the sampled noise; more left the sample kick unsettled at ss and 150 C
 XCout OUT VSSA cap_cmim w=36.5u l=36.5u ; 2 pF, 1332 um2, as large as the sample capacitor, so the second stage's noise spreads over twice the capacitance and the sample kick is halved; 4 pF cost phase and left the kick unsettled at the sample
 
 * bias filter
