@@ -27,9 +27,9 @@ XMdrive MID_DRIVE FIRST VSSA VSSA sg13_lv_nmos w=0.5u l=5u ng=1 m=6 ; 3 uA, VGS 
 XMsource OUT PBF VDDA VDDA sg13_lv_pmos w=2u l=12u ng=1 m=6 ; six units, 3 uA
 
 * compensation
-XRzero FIRST ZERO VSSA rppd w=0.5u l=124u ; about 62 kohm, above 1/gm2 at every corner, for a zero near 330 kHz on XCmiller; lower values lost phase and raised the noise
-XCmiller ZERO OUT cap_cmim w=72u l=72u ; 7.8 pF, 5184 um2, 5.8 times the first cut's to lower the first stage's share of the sampled noise; more left the sample kick unsettled at ss and 150 C
-XCout OUT VSSA cap_cmim w=36.5u l=36.5u ; 2 pF, 1332 um2, as large as the sample capacitor, so the second stage's noise spreads over twice the capacitance and the sample kick is halved; 4 pF cost phase and left the kick unsettled at the sample
+XRzero FIRST ZERO VSSA rppd w=0.5u l=124u ; about 62 kohm, above 1/gm2 at every corner, for a zero near 330 kHz on XCmiller. Lower values lost phase and raised the noise
+XCmiller ZERO OUT cap_cmim w=72u l=72u ; 7.8 pF, 5184 um2, 5.8 times the first cut's to lower the first stage's share of the sampled noise. More left the sample kick unsettled at ss and 150 C
+XCout OUT VSSA cap_cmim w=36.5u l=36.5u ; 2 pF, 1332 um2, as large as the sample capacitor, so the second stage's noise spreads over twice the capacitance and the sample kick is halved. 4 pF cost phase and left the kick unsettled
 
 * bias filter
 * The tail and the second stage see PBIAS through a low-pass of about 2 us, because the bias

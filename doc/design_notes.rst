@@ -158,9 +158,12 @@ Buffer
 The mirror of the first stage is self-cascoded, so the lower device sits at a few Ut of
 VDS and the first-stage output matches the mirror. The power-down clamp on the first
 stage returns to PDB rather than VSSA, so in normal operation it sits at negative VGS
-and leaks only pA. The compensation zero is a 100 kohm rppd resistor, above 1/gm of
-the second stage at every corner, so the zero stays in the left half plane. The input pair has its well on VDDA, and its width was halved to
-keep the well junctions inside the power-down budget.
+and leaks only pA. The compensation zero is a 62 kohm rppd resistor in series with a
+7.8 pF Miller capacitor, above 1/gm of the second stage at every corner, so the zero stays
+in the left half plane. A 2 pF capacitor at OUT and a low-pass on the buffer's own copy of
+PBIAS were added for the sampled noise (see Sampled noise). The input pair has its well on
+VDDA. Its width was first halved to keep the well junctions inside the power-down budget,
+and went back to 16 um when the tail rose to 2.5 uA.
 
 Comparator
 ----------
@@ -732,83 +735,211 @@ the loop's unit became 2u/12u, so it ran the buffer at about a third of its curr
 channel. Its diode is now the 2u/12u unit, and the phase margin is 66.6 to 76.8 degrees
 (buffer_loop at every corner at -40 and 150 C).
 
+The noise work raised the tail to 2.5 uA and made each mirror device ten fingers of the
+same unit, so each side now averages 40 draws. The worst drift of 30 samples is 0.108 mV at
+typ and 0.095 mV at slow. At fast it is 0.353 mV, from one sample whose forward sweep starts
+on another operating point at -40 C, and 0.154 mV without that sample (``buffer_offset
+--samples 30`` at commit 8276b86, see Sampled noise). Without mismatch the drift is now
+15.4, 13.6 and 63.6 uV at typ, slow and fast.
+
 Sampled noise
 -------------
 
 ngspice's devices are silent in transient and it has no periodic noise analysis, so the
 noise bench estimates the sampled noise from .noise. It runs the awake channel into the
-ADC load with the sample switch on and integrates the density at VOUT from 1 kHz to
-10 GHz. We start at the sampling rate because slower noise shifts successive samples
-alike and reads as a slow wander, and from 1 Hz to 1 kHz it adds only 24 uV at typ and
-27 C. The upper end lies two decades past the load's corner near 80 MHz, so nothing that
-the capacitor can follow is cut off. The post adds kT/C of the sample capacitor at the run
-temperature as a root-sum-square and converts to C with the slope that the bench fits from
-its own DC sweep. A kit rppd resistor alone in the same deck gives 1.00 times 4kTR at
-1 MHz at every corner, so the kit's OSDI resistor model carries its thermal noise.
+ADC load with the sample switch on and integrates the density on the sample capacitor from
+1 kHz to 10 GHz. We start at the sampling rate because slower noise shifts successive
+samples alike and reads as a slow wander, and from 1 Hz to 1 kHz it adds only 24 uV at typ
+and 27 C. The upper end lies two decades past the load's corner near 80 MHz. The held
+sample is the capacitor's voltage, and the load's resistor and switch give it their own
+kT/C through the passive RC, so nothing is added. The post converts to C with the slope
+that the bench fits from its own DC sweep. A kit rppd resistor alone in the same deck gives
+1.00 times 4kTR at 1 MHz at every corner, so the kit's OSDI resistor model carries its
+thermal noise.
 
-The estimate misses its 0.1 C budget at every corner (``signoff sim signoff/therm.toml noise``
-at typ, slow and fast, -40 and 150 C, commit 8aa1647, extracted core and the other blocks'
-schematics):
+The bench also prints VOUT's noise with kT/C of the sample capacitor added
+(``noise_vout_c``), for comparison only. That figure counts the load twice, because above
+the buffer's bandwidth VOUT carries the load's own resistor and switch noise and the
+induced gate noise of the input pair, which the capacitor never holds. In the first cut the
+band above 80 MHz gave 266 uV of VOUT's 341 uV at typ and 150 C, and the capacitor saw only
+24 uV of it.
+
+ngspice's summary gives each OSDI device a total that is larger than the whole output
+noise, while the device's named parts add up to the total. The shares below sum the parts.
+ngspice also refuses .noise under KLU, so the deck keeps the default solver.
+
+Where the first cut's noise came from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's buffer had a 1 uA tail, a 1.35 pF Miller capacitor with a 150 kohm zero
+resistor and its tail and second stage straight on PBIAS. On the capacitor it gave 0.159
+and 0.199 C at typ, 0.155 and 0.190 C at slow and 0.167 and 0.210 C at fast (-40 and
+150 C, noise at each corner, commit 370b88b, extracted core). A run of the same deck
+with a summary of each device (typ, 150 C) puts 172 uV of the 207 uV in the buffer, 101 uV
+in the core, 49 uV in the bias loop and 18 uV in the load's own devices. In the buffer
+XRzero, XMinn, XMinp and XMsource give 67 to 79 uV each. The density is 130 to 150
+nV/sqrt(Hz) from 100 kHz to 1 MHz and falls past the buffer's closed-loop bandwidth of
+about 2 MHz.
+
+The shares behave differently when the buffer changes, and we split them by band
+(1 kHz to 300 kHz and 300 kHz to 10 GHz) on a copy of the deck:
+
+* The input pair, the mirror and XRzero go roughly as kT over the Miller capacitor.
+* XMsource and XMdrive put their current noise into OUT, whose impedance above the loop's
+  bandwidth is about 1/gm of the drive. Their share is set by the capacitance at OUT and
+  by gm of XMsource over gm of the drive, and a larger Miller capacitor does not lower it.
+  This is also where the sample capacitor's own kT/C comes from, 54 uV at 150 C.
+* The bias loop's noise on PBIAS (about 1 uV/sqrt(Hz) at 1 kHz and 0.2 uV/sqrt(Hz) at
+  100 kHz) reaches OUT through XMsource, and the slower the loop, the less of it the loop
+  removes. With a 5.4 pF Miller capacitor and PBIAS replaced by a noiseless copy in the buffer
+  alone, the bias loop's share at typ and 150 C fell from 62 to 35 uV, and what was left
+  came through the core.
+* The core's share is its noise up to the buffer's bandwidth.
+
+Slowing the buffer is limited by the sample itself. The sample capacitor is emptied before
+each conversion, so closing the switch pulls OUT down by about 0.4 V, and the buffer must
+slew back and settle within the 4 us sample. The slew rate is the tail current over the
+Miller capacitor, so a larger capacitor needs a larger tail, and the unity-gain frequency
+must stay near 0.3 MHz or more at ss and 150 C. The first cut's 1 uA tail on a 5.4 pF
+capacitor left the buffer about 0.4 C off at the end of the sample at typ and 150 C.
+
+Attempt 1: larger Miller capacitor, output capacitor and a bias filter (not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit ef252af made these changes:
+
+* XCmiller went from 1.35 to 5.4 pF (60 um square, 3600 um^2) and XRzero from 150 to
+  75 kohm, which keeps the zero where it was.
+* The tail went from two to five units (2.5 uA). The mirror and its cascodes went 2.5 times
+  wider in fingers of the same unit, so FIRST still matches MIRROR without mismatch.
+* A 2 pF MIM capacitor at OUT (1332 um^2) spreads the second stage's noise over twice the
+  capacitance and halves the kick of the empty sample capacitor.
+* The tail and XMsource take PBIAS through about 310 kohm of rppd and a 20u/20u PMOS gate
+  capacitor to VDDA, a low-pass of about 2 us.
+
+The sampled noise fell to 0.097 and 0.130 C at typ, 0.093 and 0.118 C at slow and 0.102 and
+0.140 C at fast (-40 and 150 C). The buffer's phase margin was 67.6 degrees or more
+(buffer_loop at every corner), and the cycle at typ woke in 8.9 and 14.1 us with a sample
+error of 0.13 and 0.23 C, 22.39 uA active and 0.456 uA asleep at 150 C.
+
+The buffer offset drift got worse. Without mismatch it was 46.7 uV from -40 to 150 C at
+slow, against 8.6 uV before, and the worst of 30 mismatch samples was 0.174 mV at slow and
+0.188 mV at fast (buffer_offset with 30 samples). At 1.25 uA a side the pair's VSG lifts
+TAIL to 0.864 V at ss, 1.08 V and 150 C, which leaves the tail 0.216 V of VSD, against
+0.267 V in the first cut. The tail is then at the edge of saturation, so the pair's
+common-mode rejection falls as VPTAT rises toward the hot end.
+
+Attempt 2: a wider pair and a larger Miller capacitor (kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input pair went back to 16u/3u (four fingers), which lowers its VSG and gives the tail
+its headroom again. Its larger gm let the Miller capacitor grow to 7.8 pF (72 um square,
+5184 um^2) with XRzero at 62 kohm, while the sample kick still settles at ss and 150 C. The
+rest is as in attempt 1. The buffer's capacitors now take 6516 um^2 of MIM, against 900
+um^2 before. Runs at commit 8276b86, extracted core, each at -40 and 150 C:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - noise_c, C rms
-     - VOUT, uV
-     - kT/C, uV
      - Capacitor, uV
-   * - typ, -40 C
-     - 0.242
-     - 249
-     - 40
-     - 166
-   * - typ, 150 C
-     - 0.331
-     - 341
-     - 54
-     - 207
-   * - slow, -40 C
-     - 0.249
-     - 251
-     - 38
-     - 157
-   * - slow, 150 C
-     - 0.349
-     - 351
-     - 51
-     - 193
-   * - fast, -40 C
-     - 0.244
-     - 249
-     - 42
-     - 173
-   * - fast, 150 C
-     - 0.331
-     - 338
-     - 57
-     - 217
+     - Slope, mV/K
+   * - typ
+     - 0.088 and 0.121
+     - 92 and 126
+     - 1.042
+   * - slow
+     - 0.084 and 0.109
+     - 86 and 110
+     - 1.016
+   * - fast
+     - 0.093 and 0.131
+     - 96 and 136
+     - 1.034
 
-A run of the same deck with a summary of each device (typ, 150 C) shows where it comes
-from. On the capacitor (207 uV) the buffer gives 172 uV, the core 101 uV, the bias loop 49
-uV and the load's own devices 18 uV. In the buffer XRzero, XMinn, XMinp and XMsource give
-67 to 79 uV each. The density is 130 to 150 nV/sqrt(Hz) from 100 kHz to 1 MHz and falls
-past the buffer's closed-loop bandwidth of about 2 MHz. The band from 100 kHz to 10 MHz
-alone gives 195 uV. XRzero's share is about kT/C of the 1.35 pF XCmiller in series with it
-(66 uV at 150 C), which more current in the buffer does not lower. A larger Miller
-capacitor or a filter ahead of the sample, each checked against the wake row, is the next
-step. Listed as open.
+Every point at -40 C is now met, and every point at 150 C still misses. The other rows at
+the same commit:
 
-VOUT plus kT/C counts the load twice. Above the buffer's bandwidth VOUT carries the load's
-own resistor and switch noise (XRin 156 uV, XMsample 121 uV) and the induced gate noise of
-the input pair. The band above 80 MHz alone gives 266 uV of VOUT's 341 uV, and there the
-capacitor sees only 24 uV. The row's figure is therefore 1.5 to 1.8 times the noise on the
-capacitor. The bench also prints the noise on the capacitor itself (``cap_noise_uv``),
-which includes the load's share of kT/C and still misses at 0.15 to 0.21 C.
+.. list-table::
+   :header-rows: 1
 
-ngspice's summary gives each OSDI device a total that is larger than the whole output
-noise, while the device's named parts add up to the total. The figures above sum the
-parts. ngspice also refuses .noise under KLU, so the deck keeps the default solver.
+   * - Row
+     - typ
+     - slow
+     - fast
+   * - Buffer phase margin, -40 and 150 C (buffer_loop)
+     - 97.2 and 72.3 deg
+     - 99.4 and 78.1 deg
+     - 92.4 and 66.0 deg
+   * - Wake-up, -40 and 150 C (cycle)
+     - 9.4 and 12.6 us
+     - 10.7 and 10.4 us
+     - 8.2 and 15.4 us
+   * - Sample error, -40 and 150 C (cycle)
+     - 0.12 and 0.18 C
+     - 0.06 and 0.09 C
+     - 0.17 and 0.03 C
+   * - Active current at 27 C (cycle)
+     - 22.39 uA
+     -
+     -
+   * - Power-down current at 150 C (cycle)
+     - 0.473 uA
+     - 0.427 uA
+     - 0.551 uA
+   * - Buffer offset drift without mismatch, -40 to 150 C (buffer_offset)
+     - 15.4 uV
+     - 13.6 uV
+     - 63.6 uV
+   * - Worst drift of 30 mismatch samples (buffer_offset, 30 samples)
+     - 0.108 mV
+     - 0.095 mV
+     - 0.353 mV, 0.154 mV without sample 3
+   * - Nonlinearity (tempsweep)
+     - 0.60 C
+     - 0.62 C
+     - 0.65 C
+
+The active current rises 1.3 uA with the tail. On the capacitor (126 uV at typ and 150 C,
+copy of the deck) the buffer now gives 86 uV, the core 68 uV, the bias loop 47 uV and the
+load's own devices 40 uV. In the buffer XRzero and XMsource give 41 uV each, and XMinn,
+XMinp and XMdrive 32 to 33 uV.
+
+Sample 3 at fast gives the worst drift of 0.353 mV only through its first point. The
+forward sweep starts at -40 C on an operating point whose offset is 0.35 mV below that of
+-35 C, while the same sample swept from 150 C down to -40 C gives a smooth curve and a
+drift of 0.12 mV. The next worst sample drifts 0.154 mV.
+
+Other changes tried on a copy of the noise deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These ran at typ and 150 C unless a line says otherwise, each with the 2 pF capacitor at
+OUT and the bias filter of attempt 1, a transient of one wake and one sample beside it and
+the buffer_loop deck for the phase margin. None went into the design.
+
+* XRzero at 37.5 kohm on 5.4 pF with a 2 uA tail. The phase margin fell to 53 degrees, the
+  noise rose with the peaking, and the buffer was 1.0 C off at the end of the sample.
+* 4 pF at OUT in place of 2 pF, with a 9.6 pF Miller capacitor and a 3 uA tail. The noise
+  was 125 uV, but the phase margin fell to 57 degrees and the buffer was 1.1 C off at the
+  end of the sample.
+* A 9.6 pF Miller capacitor with a 2 uA tail. The noise was 105 uV at slow and 118 uV at
+  typ, but the sample kick was 2.0 C off at the end of the sample at ss and 150 C.
+* The Miller capacitor on the mirror's cascode node (MID_OUT) without a zero resistor.
+  XMsource and XMdrive dropped out of the top shares, but the pair's share rose with the
+  wider bandwidth, and the kick settled with a slow tail (1.4 C off at the end of the sample
+  with 9.6 pF).
+* A first-order RC between the core and the buffer (160 kohm and 9.6 pF). The core's share
+  fell from 69 to 22 uV and the total to 110 uV. But the core must charge the filter
+  capacitor at every wake, so VPTAT was still 1.3 C low at the sample. A capacitor small
+  enough for the core brings its own kT/C into the band, 54 uV for 2 pF at 150 C.
+* Without the bias filter the noise was 5 uV higher at typ and 9 uV higher at fast.
+
+What is left at 150 C is the core up to the buffer's bandwidth, the second stage and the
+load's own kT/C, and the buffer can't be made slower without losing the sample kick. The
+next step is a filter between the core and the buffer whose capacitor is charged from the
+buffer's output while the channel wakes, which needs a wake phase from the controller.
+Listed as open.
 
 Wide-line spacing in the kit's DRC deck
 ---------------------------------------

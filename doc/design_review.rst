@@ -89,8 +89,9 @@ CI run at commit 1d14cde. Figures name the bench and corner that made them.
      - Root-sum-square of kT/C, buffer and core under 0.1 C rms.
      - noise at typ, slow and fast at -40 and 150 C, .noise at VOUT into the real load
        with kT/C of the sample capacitor
-     - Built, missed: 0.24 to 0.35 C rms, set by the buffer's own noise up to its
-       bandwidth of about 2 MHz (Design notes, Sampled noise). Pending.
+     - Built, judged on the sample capacitor. Met at -40 C (0.084 to 0.093 C rms),
+       missed at 150 C (0.109 to 0.131 C), after the buffer's Miller capacitor, output
+       capacitor and bias filter (Design notes, Sampled noise). Pending.
    * - DR-9
      - The CI estimate left out faults and mismatch runs, and a transistor controller is
        slow.
