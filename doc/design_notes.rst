@@ -901,10 +901,15 @@ the same commit:
      - 0.62 C
      - 0.65 C
 
-The active current rises 1.3 uA with the tail. On the capacitor (126 uV at typ and 150 C,
-copy of the deck) the buffer now gives 86 uV, the core 68 uV, the bias loop 47 uV and the
-load's own devices 40 uV. In the buffer XRzero and XMsource give 41 uV each, and XMinn,
-XMinp and XMdrive 32 to 33 uV.
+The active current rises 1.3 uA with the tail. The rows still pending moved little. The
+first wake at 150 C takes 24.5, 14.3 and 23.7 us at typ, slow and fast (24.1, 13.7 and
+23.4 us before, first_wake), and the wake after 1 ms of sleep at 150 C takes 25.9, 24.6
+and 6.5 us (sleep_wake). The core loop (49.1 degrees or more), the core cells and the
+start-up stay met at every corner (core_loop, core_cells, startup).
+
+On the capacitor (126 uV at typ and 150 C, copy of the deck) the buffer now gives 86 uV,
+the core 68 uV, the bias loop 47 uV and the load's own devices 40 uV. In the buffer XRzero
+and XMsource give 41 uV each, and XMinn, XMinp and XMdrive 32 to 33 uV.
 
 Sample 3 at fast gives the worst drift of 0.353 mV only through its first point. The
 forward sweep starts at -40 C on an operating point whose offset is 0.35 mV below that of
