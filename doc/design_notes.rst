@@ -617,8 +617,13 @@ With the kick removed, the cycle bench at slow and -40 C used to stop at its DC 
 which found the dead loop. With the eight-unit gate-line sink the DC analyses find the
 running loop, and the first CI run of the held-level loop failed the fault's check on that
 message. The loop still never starts after the wake, so VOUT is dead at the sample, the
-sample error is 63 C and the wake-up row has no value. The fault now expects the function
+sample error is 63 C and the wake-up row has no value. The fault then expected the function
 row's miss.
+
+Since the buffer's tail and second stage take PBIAS through a low-pass, the DC sweep finds
+the dead loop again (VPTAT 0.11 V at slow and -40 C), so the CI run at commit f08c1a6
+failed the fault's check once more. Both ways the channel never wakes without the kick. The
+fault now expects the bench's own refusal of a dead core, which names no operating point.
 
 Slope spread by device group
 ----------------------------
@@ -1051,8 +1056,9 @@ sweep it is compared with (``benches/model_sweep.spice``).
 
 A mismatch sample repeats the -12 and 122 C points on its own netlist, is trimmed at 25 C
 and converted with the nominal slope, and adds two draws of the noise, one at 25 C and one
-at the error temperature. The errors are printed signed, so the 3-sigma statistic sees
-both signs.
+at the error temperature. The noise is that of the run's own temperature (27 C at typ,
+-40 C at slow and 150 C at fast), because signoff gives each run one temperature. The
+errors are printed signed, so the 3-sigma statistic sees both signs.
 
 The model misses its agreement of 0.3 C at typ. Four ways were tried, each on the same
 transistor sweep (typ, extracted core):
@@ -1085,3 +1091,8 @@ Because agreement_c already misses, a fault can't show through it. The model's f
 of its width and length, which leaves its W/L but raises the loop current about fourfold
 and its threshold mismatch about tenfold. Over 30 samples at typ the trimmed error at
 150 C then spreads to 1.37 C sigma (4.1 C at 3 sigma), and trim_error_150 misses.
+The fault first ran as the model's own command at typ, which also judges the agreement
+row, so the clean run failed as well and the CI run at commit f08c1a6 refused the fault.
+Naming the locked trim_error_150 row ran the model at all three corners with and without
+the patch, 186 runs that took over half an hour. The fault now names an own row,
+trim_error_150_typ, the same figure and limit at typ alone.

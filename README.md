@@ -37,47 +37,52 @@ PD─┤startup ├──►│ ptat_bias  │───►│ ptat_core ├─VP
 ## Results
 
 Every channel bench simulates the drawn core's extraction (capacitance only) with the
-other blocks' schematics and their estimated wire loads, and no figure is from the model.
-"CI run" is `signoff run signoff/therm.toml` as `make test` calls it, at commit 1d14cde,
-over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
-150 C), and at -40 and 150 C where a row asks for both ends. signoff labels the channel's
-figures "schematic" because the other blocks are.
+other blocks' schematics and their estimated wire loads. The model's rows come from
+`model/therm_model.py`, fed by block runs on the same netlists. "CI run" is
+`signoff run signoff/therm.toml` as `make test` calls it, at commit f08c1a6, over the
+corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 150 C),
+and at -40 and 150 C where a row asks for both ends. signoff labels the channel's figures
+"schematic" because the other blocks are.
 
-| Row | Limit | Figure (typ, slow, fast) | Run |
+| Row | Limit | Figure (typ, slow, fast) | Source and run |
 |---|---|---|---|
-| Nonlinearity | 1.5 C | 0.60, 0.62, 0.65 C | tempsweep, CI run |
-| Nonlinearity, drawn core alone | 1.5 C, own row | 0.60, 0.62, 0.65 C | core_alone_tempsweep, `signoff run signoff/ptat_core.toml` in the same CI run |
-| Nonlinearity stretch | 0.75 C | met at every corner | tempsweep |
-| Slope | about 0.93 mV/K | 1.042, 1.016, 1.034 mV/K (VPTAT 1.10 to 1.14 times 0.93 mV/K times T, open) | tempsweep |
-| Pair headroom (min VDS / Ut) | 5, own row | 5.69, 5.42, 5.37 Ut; 5.20 Ut at ff, 1.08 V | tempsweep |
-| Pair inversion (max IC) | 0.1, own row | 0.090, 0.090, 0.088; 0.086 at ff, 1.08 V | tempsweep |
-| Rise and fall spreads, 30 samples | sigma 0.67 mV, own rows | rise 0.26, 0.12, 0.24 mV; fall 0.18, 0.18, 0.16 mV | tempsweep, 30 samples |
-| Core cell loops | 45 deg and 1 us, own rows | 54.7 deg or more, 0.69 us or less | core_cells |
-| Wake-up | 20 us | 4.8 and 17.6, 16.8 and 18.0, 3.8 and 16.8 us (-40 and 150 C) | cycle |
-| First wake after power-on | 20 us, own row | 16.5 and 24.1, 9.8 and 13.7, 16.2 and 23.4 us (missed at 150 C) | first_wake |
-| Wake after 1 ms of power-down | 20 us, own row | 11.5 and 26.8, 17.6 and 25.6, 10.9 and 12.2 us (missed at 150 C) | sleep_wake |
-| Sample error | 0.5 C | at most 0.32 C | cycle |
+| Nonlinearity | 1.5 C | 0.60, 0.62, 0.65 C | extracted core, tempsweep, CI run |
+| Nonlinearity, drawn core alone | 1.5 C, own row | 0.60, 0.62, 0.65 C | extracted core, core_alone_tempsweep, `signoff run signoff/ptat_core.toml` in the same CI run |
+| Nonlinearity stretch | 0.75 C | met at every corner | extracted core, tempsweep |
+| Slope | about 0.93 mV/K | 1.042, 1.016, 1.034 mV/K (VPTAT 1.10 to 1.14 times 0.93 mV/K times T, open) | extracted core, tempsweep |
+| Pair headroom (min VDS / Ut) | 5, own row | 5.69, 5.42, 5.37 Ut; 5.20 Ut at ff, 1.08 V | extracted core, tempsweep |
+| Pair inversion (max IC) | 0.1, own row | 0.090, 0.090, 0.088; 0.086 at ff, 1.08 V | extracted core, tempsweep |
+| Rise and fall spreads, 30 samples | sigma 0.67 mV, own rows | rise 0.25, 0.12, 0.24 mV; fall 0.17, 0.18, 0.16 mV | extracted core, tempsweep, 30 samples |
+| Core cell loops | 45 deg and 1 us, own rows | 55.7 deg or more, 0.69 us or less | core_cells |
+| Trimmed error, 3 sigma of 30 samples, worst of -40, 0, 60, 100 and 150 C | 3 C | 0.96, 0.72, 0.89 C | model, CI run |
+| Model against the transistors | 0.3 C at typ | 0.575 C (missed) | model against model_sweep, CI run |
+| Average current at 1 kHz, both supplies | 2 uA, stretch | 0.76, 0.52, 5.37 uA (missed at fast) | model, CI run |
+| Wake-up | 20 us | 9.4 and 12.6, 10.7 and 10.4, 8.2 and 15.4 us (-40 and 150 C) | cycle |
+| First wake after power-on | 20 us, own row | 16.5 and 24.5, 10.2 and 14.3, 16.1 and 23.7 us (missed at 150 C) | first_wake |
+| Wake after 1 ms of power-down | 20 us, own row | 10.7 and 25.9, 17.3 and 24.6, 11.2 and 6.5 us (missed at 150 C) | sleep_wake |
+| Sample error | 0.5 C | at most 0.18 C | cycle |
 | Flag decisions | 0 wrong | 0 | cycle |
-| Active current | 25 uA | 21.1 uA at typ, 27 C | cycle |
-| Power-down current at 150 C | 1 uA | 0.45, 0.41, 0.53 uA | cycle |
+| Active current | 25 uA | 22.4 uA at typ, 27 C | cycle |
+| Power-down current at 150 C | 1 uA | 0.47, 0.43, 0.55 uA | cycle |
 | Line sensitivity | 0.5 C | 1.19, 3.35, 0.82 C (missed) | line |
 | Bias loop current over the supply | 1.5 %, own row | 1.89, 1.97, 1.95 % (missed) | line |
 | Bias loop alone, 8x over 1x current | 1.1, own row | 1.10 to 1.18 | loop_alone |
 | Triode gate headroom | 0.15 V, own row | 0.30 to 0.77 V | loop_alone |
 | Start-up kick left once the loop runs | 0.1 %, own row | at most 5.2e-4 % | startup |
-| Start-up after the ramp | 20 us | 2.9 to 11.6 us | startup |
-| Core loop phase margin | 45 deg | 47.5 to 123.2 deg | core_loop |
-| Buffer phase margin | 45 deg | 66.6 to 76.8 deg | buffer_loop |
+| Start-up after the ramp | 20 us | 2.9 to 11.5 us | startup |
+| Core loop phase margin | 45 deg | 49.1 to 123.4 deg | core_loop |
+| Buffer phase margin | 45 deg | 66.0 to 99.4 deg | buffer_loop |
 | Hysteresis, wrong flags | 0, own row | 0 | hysteresis |
-| Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench |
-| Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.14, 0.12, 0.17 mV (no row yet) | buffer_offset, `signoff sim ... --samples 30` at commit d2d719f |
-| Sampled noise, estimate from .noise | 0.1 C rms | 0.24 and 0.33, 0.25 and 0.35, 0.24 and 0.33 C at -40 and 150 C (missed) | noise, `signoff sim` at commit 8aa1647 |
+| Sampled noise, estimate from .noise | 0.1 C rms | 0.088 and 0.121, 0.084 and 0.109, 0.093 and 0.131 C at -40 and 150 C (missed at 150 C) | noise |
 | Kit resistor noise over 4kTR | 0.8 to 1.25, own row | 1.00 | noise |
+| Buffer offset drift, -40 to 150 C, worst of 30 samples | about 0.16 mV of the error budget | 0.108, 0.095, 0.353 mV (no row yet, see pending) | buffer_offset, `signoff sim ... --samples 30` at commit 8276b86 |
+| Controller bench | 0 failures, 0 unknown outputs | 0 and 0 | controller_bench |
 | Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns, own rows | 9.0423 and 0.1217 ns | controller_flow |
 | Controller routing violations | 0 | 0 | controller_flow |
-| Trim error, model agreement, average current | see the limits | not built yet | pending |
 
 ![VPTAT over temperature at the three corners](doc/figures/vptat.png)
+
+![Trimmed error over 30 mismatch samples](doc/figures/trim_error.png)
 
 ![Two conversions at typ](doc/figures/cycle_typ.png)
 
@@ -92,8 +97,8 @@ Open problems, each with its figure, are in `signoff/pending`. The largest are t
 after a long sleep and the first wake after power-on at 150 C (the bias loop rebuilds
 DRIVE at the pace of its slow mode of about 5 us), the line sensitivity (the loop current
 still moves 1.9 to 2.0 % over the supply, and at slow the top cells' copies are near triode
-at 1.08 V), the sampled noise, which the buffer's own noise up to its bandwidth of about
-2 MHz puts at 2.4 to 3.5 times its budget, VPTAT's level, which the lift raises to 1.10 to
+at 1.08 V), the sampled noise at 150 C, 1.1 to 1.3 times its budget after the buffer's
+larger Miller capacitor, the model's agreement with the transistors, VPTAT's level, which the lift raises to 1.10 to
 1.14 times 0.93 mV/K times T, and the leakage compensation, which the held-VDS core does
 not have (see `doc/design_notes.rst`).
 
@@ -231,14 +236,15 @@ project.
 | Fault | What it breaks | Caught by |
 |---|---|---|
 | `startup_no_kick` | the start-up kick devices are removed | the startup bench at slow and -40 C gives no value, because VPTAT never gets within 0.5 C |
-| `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C misses the function row and gives no wake-up time, because VOUT is still dead at the sample |
+| `startup_no_kick_cycle` | the same patch | the cycle bench at slow and -40 C refuses the channel, because its DC sweep finds VPTAT at 0.11 V, about half of its level |
 | `ctrl_no_sync` | OT_RAW passes one flip-flop instead of two | controller_bench |
-| `bias_pair_small` | the bias loop's 1x pair device is drawn at a tenth of its width and length | the model at typ: its trimmed error at 150 C spreads past 3 C at 3 sigma over 30 samples (trim_error_150) |
+| `bias_pair_small` | the bias loop's 1x pair device is drawn at a tenth of its width and length | the model at typ: its trimmed error at 150 C spreads past 3 C at 3 sigma over 30 samples (trim_error_150_typ, own row) |
 | `core_well_on_drain` | the guard ring of XMPB1's own well is joined to its drain strip, so the well sits on VSSA instead of B1 | LVS of `signoff/ptat_core.toml` (B1 unmatched) |
 
-Without the kick the loop stays at zero current after the ramp and after a wake. The DC
-analyses still find the running loop, so the cycle fault is caught by its sample error
-(63 C at slow and -40 C in the CI run).
+Without the kick the loop stays at zero current after the ramp and after a wake. Since
+the buffer's bias got its low-pass, the cycle bench's DC sweep settles on the dead loop as
+well, and the bench stops there. Before, the DC analyses found the running loop and the
+fault showed as a sample error of 63 C.
 
 ## Continuous integration
 
