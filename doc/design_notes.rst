@@ -1084,7 +1084,8 @@ typ (tempsweep). Each cell's step in the core is 1.12 to 1.16 times Ut ln(1 + 8 
 the excess comes from barrier lowering at the held VDS and from the lift, whose drop bows
 by about 150 uV over temperature. None of the block runs gives that excess alone, and a
 model that took it from the channel's sweep would be fitted to the curve it is compared
-with, so the row stays open with 0.574 C.
+with, so the row stays open. The CI run at commit 40ea544, after the buffer's noise
+changes, gives 0.575 C.
 
 Because agreement_c already misses, a fault can't show through it. The model's fault
 (``tests/faults/bias_pair_small.patch``) draws the bias loop's 1x pair device at a tenth

@@ -41,7 +41,7 @@ CI run at commit 1d14cde. Figures name the bench and corner that made them.
      - Slope and offset from runs near -12 and 122 C with leakage removed.
      - model agreement_c at typ, and a fault that gives one mirror a temperature-dependent
        ratio
-     - Built, missed: agreement_c is 0.574 C at typ against 0.3 C in four recorded ways,
+     - Built, missed: agreement_c is 0.575 C at typ (CI run at commit 40ea544) against 0.3 C in four recorded ways,
        because the cells' steps carry barrier lowering and the lift's bow beyond
        Ut ln(1 + 8 m) (Design notes, Model). Pending. With agreement_c already missed, the
        model's fault (bias_pair_small) is caught by trim_error_150 at typ instead.

@@ -39,7 +39,7 @@ PD─┤startup ├──►│ ptat_bias  │───►│ ptat_core ├─VP
 Every channel bench simulates the drawn core's extraction (capacitance only) with the
 other blocks' schematics and their estimated wire loads. The model's rows come from
 `model/therm_model.py`, fed by block runs on the same netlists. "CI run" is
-`signoff run signoff/therm.toml` as `make test` calls it, at commit f08c1a6, over the
+`signoff run signoff/therm.toml` as `make test` calls it, at commit 40ea544, over the
 corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 150 C),
 and at -40 and 150 C where a row asks for both ends. signoff labels the channel's figures
 "schematic" because the other blocks are.
@@ -251,7 +251,9 @@ fault showed as a sample error of 63 C.
 `.ci/run` installs the Debian and Python packages it needs, prints `signoff/pending`
 and calls `make test`, which draws the core, runs the unit tests and `make kit-rules`,
 and signs off `signoff/ptat_core.toml` and `signoff/therm.toml`. On a clean clone with an
-empty HOME the CI run at commit 1d14cde took 25 min 52 s of wall time on 8 cores, the
-faults included, while `make crossings` ran beside it on three cores. The core's
+empty HOME the CI run at commit 40ea544 took 32 min 52 s of wall time on 8 cores, the
+faults included. The model takes most of the growth over the earlier 25 min: its nominal
+run at each corner holds a cycle and the controller on transistors, and the model's fault
+runs its typ samples with and without the patch. The core's
 configuration ends in SIGNOFF PASS, and the channel's in SIGNOFF OPEN while its rows stand
 in `signoff/pending`.

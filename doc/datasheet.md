@@ -75,7 +75,7 @@ OT_FLAG  ==================================X===========
 
 ## Results
 
-The figures below are from `signoff run signoff/therm.toml` at commit f08c1a6 (the CI
+The figures below are from `signoff run signoff/therm.toml` at commit 40ea544 (the CI
 run), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 150 C).
 "Extracted core" means the drawn core's extraction (capacitance only) with the other
 blocks' schematics and their estimated wire loads. "Model" means `model/therm_model.py`
