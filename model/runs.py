@@ -153,12 +153,12 @@ def awake_current(folder, header, netlist, temp_c, supply):
                               (3e-6, 40e-6))
     wake, _, _, sleep = edges[0]
     window = (time >= wake) & (time <= sleep)
-    charge = float(np.trapezoid(idda[window], time[window]))
+    charge = float(cycle.trapezoid(idda[window], time[window]))
     sleep_at = edges[-1][3] + cycle.SLEEP_DELAY
-    quiet = (time >= sleep_at - cycle.AVERAGE_WINDOW / 2) & (time <= sleep_at + cycle.AVERAGE_WINDOW / 2)
-    if not np.any(quiet):
+    if sleep_at + cycle.AVERAGE_WINDOW / 2 > time[-1]:
         raise MeasureError(f"the cycle transient ends before {sleep_at:g} s")
-    return charge, sleep - wake, float(np.mean(idda[quiet]))
+    quiet = cycle.time_mean(time, idda, sleep_at - cycle.AVERAGE_WINDOW / 2, sleep_at + cycle.AVERAGE_WINDOW / 2)
+    return charge, sleep - wake, quiet
 
 
 def controller_current(folder, header, netlist):
@@ -172,17 +172,10 @@ def controller_current(folder, header, netlist):
     return figures["ctrl_active_ua"] * 1e-6, figures["ctrl_sleep_ua"] * 1e-6
 
 
-def _path(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise MeasureError(f"{name} is not set or names no file")
-    return Path(value).resolve()
-
-
 def run_model():
     folder = run_folder().resolve()
-    header = _path("SIGNOFF_HEADER")
-    netlist = _path("SIGNOFF_NETLIST")
+    header = cycle_bench.env_file("SIGNOFF_HEADER")
+    netlist = cycle_bench.env_file("SIGNOFF_NETLIST")
     temp_c = run_number("SIGNOFF_TEMP")
     supply = run_number("SIGNOFF_VDD")
     # signoff sets a seed for a mismatch sample and leaves it empty for the nominal run

@@ -29,7 +29,8 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     re.MULTILINE)
 
 
-def _path(name):
+def env_file(name):
+    """The file that environment variable name points at, resolved."""
     value = os.environ.get(name)
     if not value:
         raise MeasureError(f"{name} is not set")
@@ -144,8 +145,8 @@ def main():
         folder = run_folder().resolve()
         if not folder.is_dir():
             raise MeasureError(f"SIGNOFF_DIR {folder}: no such folder")
-        header = _path("SIGNOFF_HEADER")
-        netlist = _path("SIGNOFF_NETLIST")
+        header = env_file("SIGNOFF_HEADER")
+        netlist = env_file("SIGNOFF_NETLIST")
         temp_c = run_number("SIGNOFF_TEMP")
         run_number("SIGNOFF_VDD")
         run(folder, header, netlist, temp_c)

@@ -38,7 +38,8 @@ THRESHOLD_TOLERANCE = 10e-6
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
-def _mean(time, value, start, stop):
+def time_mean(time, value, start, stop):
+    """Time average of value from start to stop, trapezoids on the simulator's own points."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
@@ -150,11 +151,11 @@ def figures(reference, tran, slope, supply, temp_c, starts=(3e-6, 40e-6), misses
     flag_error = flags.count_wrong(latched, list(EXPECTED_FLAGS), [supply] * len(latched))
 
     first_sample = edges[0][1]
-    active = _mean(time, idda, first_sample - 3e-6, first_sample - 0.5e-6)
+    active = time_mean(time, idda, first_sample - 3e-6, first_sample - 0.5e-6)
     sleep_at = edges[-1][3] + SLEEP_DELAY
     if sleep_at + AVERAGE_WINDOW / 2 > time[-1]:
         raise MeasureError(f"transient ends at {time[-1]:g} s, before 20 us of sleep")
-    sleep = _mean(time, idda, sleep_at - AVERAGE_WINDOW / 2, sleep_at + AVERAGE_WINDOW / 2)
+    sleep = time_mean(time, idda, sleep_at - AVERAGE_WINDOW / 2, sleep_at + AVERAGE_WINDOW / 2)
     result = {
         "wake_us": None if wake is None else abs(wake) * 1e6,
         "sample_error_c": abs(sample_error),
