@@ -152,6 +152,12 @@ in series still 0.42 uA, and the same pMOS 21.5 nA (Device data, Power-down leak
 power-down path ends in an off PMOS, and the channel sleeps at 0.185 uA there (cycle,
 fast at 150 C).
 
+Those PMOS devices are off only while PD reaches VDDA. PD comes from the controller on
+VDDD with no level shifter and drives the PDB inverter on VDDA and the PMOS devices XM10
+and XM14 of the comparator's NOR gates. Every bench that raises PD takes its high level
+and VDDA from the same {vdd}, so no run has PD high below VDDA. The datasheet ties the
+two supplies to one rail.
+
 Buffer
 ------
 

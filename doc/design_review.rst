@@ -199,3 +199,10 @@ CI run at commit 1d14cde. Figures name the bench and corner that made them.
      - Machinery built (make crossings, doc/crossings.rst), run on the held-level bias
        loop and the stacked buffer mirror at commit d2d719f. The results are in the
        crossings document and pending.
+   * - DS-1
+     - The documents implied two supply rails, wake and sample figures after any sleep,
+       1 mV of hysteresis and any ramp.
+     - medium
+     - Name one rail, sleeps under 15 us, trip points 1 mV each side, 100 us ramp.
+     - none
+     - Done.

@@ -57,10 +57,10 @@ and at -40 and 150 C where a row asks for both ends. signoff labels the channel'
 | Trimmed error, 3 sigma of 30 samples, worst of -40, 0, 60, 100 and 150 C | 3 C | 0.96, 0.72, 0.89 C | model, CI run |
 | Model against the transistors | 0.3 C at typ | 0.575 C (missed) | model against model_sweep, CI run |
 | Average current at 1 kHz, both supplies | 2 uA, stretch | 0.76, 0.52, 5.37 uA (missed at fast) | model, CI run |
-| Wake-up | 20 us | 9.4 and 12.6, 10.7 and 10.4, 8.2 and 15.4 us (-40 and 150 C) | cycle |
+| Wake-up after sleeps under 15 us | 20 us | 9.4 and 12.6, 10.7 and 10.4, 8.2 and 15.4 us (-40 and 150 C) | cycle |
 | First wake after power-on | 20 us, own row | 16.5 and 24.5, 10.2 and 14.3, 16.1 and 23.7 us (missed at 150 C) | first_wake |
 | Wake after 1 ms of power-down | 20 us, own row | 10.7 and 25.9, 17.3 and 24.6, 11.2 and 6.5 us (missed at 150 C) | sleep_wake |
-| Sample error | 0.5 C | at most 0.18 C | cycle |
+| Sample error after sleeps under 15 us | 0.5 C | at most 0.18 C | cycle |
 | Flag decisions | 0 wrong | 0 | cycle |
 | Active current | 25 uA | 22.4 uA at typ, 27 C | cycle |
 | Power-down current at 150 C | 1 uA | 0.47, 0.43, 0.55 uA | cycle |
@@ -69,7 +69,7 @@ and at -40 and 150 C where a row asks for both ends. signoff labels the channel'
 | Bias loop alone, 8x over 1x current | 1.1, own row | 1.10 to 1.18 | loop_alone |
 | Triode gate headroom | 0.15 V, own row | 0.30 to 0.77 V | loop_alone |
 | Start-up kick left once the loop runs | 0.1 %, own row | at most 5.2e-4 % | startup |
-| Start-up after the ramp | 20 us | 2.9 to 11.5 us | startup |
+| Start-up after a 100 us supply ramp, PD low | 20 us | 2.9 to 11.5 us | startup |
 | Core loop phase margin | 45 deg | 49.1 to 123.4 deg | core_loop |
 | Buffer phase margin | 45 deg | 66.0 to 99.4 deg | buffer_loop |
 | Hysteresis, wrong flags | 0, own row | 0 | hysteresis |

@@ -3,12 +3,12 @@
 scion-therm is a duty-cycled junction-temperature sensor channel for a motor-control chip
 on IHP SG13G2. A resistorless MOS PTAT core of four stacked weak-inversion pairs at 8:1
 gives VPTAT, about 1.04 mV/K. A PMOS-input two-stage Miller OTA at unity gain drives
-VPTAT onto the chip ADC's sample capacitor, and a comparator with about 1 mV of
-hysteresis raises an over-temperature flag against a threshold VTH from outside. A small
-controller on the digital supply wakes the channel on START, waits SETTLE clock cycles,
-strobes the ADC with SAMPLE for four cycles, latches the flag with READY and puts the
-channel back to sleep. Between conversions only one flip-flop of the controller is
-clocked and the analog blocks draw leakage alone.
+VPTAT onto the chip ADC's sample capacitor, and a comparator whose trip points sit about
+1 mV either side of VTH, a threshold from outside, raises an over-temperature flag. A small
+controller on VDDD wakes the channel on START, waits SETTLE clock cycles, strobes the
+ADC with SAMPLE for four cycles, latches the flag with READY and puts the channel back to
+sleep. Between conversions only one flip-flop of the controller is clocked and the
+analog blocks draw leakage alone.
 
 Every device is an sg13_lv device. The PTAT core is drawn in Magic and simulated from
 its extraction (capacitance only). The bias loop, start-up, buffer and comparator are
@@ -21,7 +21,7 @@ standard cells.
 |---|---|---|---|---|
 | VDDA | supply | | 1.08 to 1.32 V | analog supply |
 | VSSA | supply | | 0 V | analog ground and substrate |
-| VDDD | supply | | 1.08 to 1.32 V | controller supply |
+| VDDD | supply | | 1.08 to 1.32 V | controller supply, the same rail as VDDA |
 | CLK | input | VDDD | CMOS | controller clock, 1 MHz |
 | RST_N | input | VDDD | CMOS, active low | asynchronous reset to sleep |
 | START | input | VDDD | CMOS, active high | starts one conversion, seen on a rising CLK edge |
@@ -48,9 +48,14 @@ side of its hysteresis.
 | ADC load on VOUT | | 1 kohm, switch, 2 pF | | |
 | SETTLE at 1 MHz | 16 | 20 | 127 | cycles |
 
-SETTLE = 16 covers the wake-up at every corner (at most 15.4 us), and the benches use 20. The first conversion
-after power-on, and one after more than 1 ms of power-down at 150 C, can need up to
-26 cycles (first_wake and sleep_wake below).
+VDDD must be the same supply as VDDA, because PD reaches PMOS gates on VDDA without a
+level shifter. With VDDD at 1.08 V under VDDA at 1.32 V the power-down current fails its
+1 uA row at ff and 150 C.
+
+SETTLE = 16 covers the wake-up only after short sleeps (under 15 us in the cycle bench),
+and the benches use 20. After power-on, and after a long sleep such as the 975 us of a
+1 kHz rate, the wake at 150 C fails the 20 us row (first_wake and sleep_wake below, open in
+signoff/pending), and no SETTLE is yet shown to cover it at every corner.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
 150 C), each also run at -40 and 150 C where a figure asks for both ends.
@@ -89,17 +94,17 @@ their reason in `signoff/pending`.
 | Trimmed error, 3 sigma of 30 samples, worst of -40, 0, 60, 100, 150 C | 3 C | 0.96 | 0.72 | 0.89 C | model | model |
 | Model against transistors, -40 to 150 C | 0.3 C | 0.575 C, missed | | | model against extracted core | model |
 | Line sensitivity, 1.08 to 1.32 V at 27 C | 0.5 C | 1.19, missed | 3.35, missed | 0.82 C, missed | extracted core | line |
-| Wake-up at -40 and 150 C | 20 us | 9.4, 12.6 | 10.7, 10.4 | 8.2, 15.4 us | extracted core | cycle |
+| Wake-up after sleeps under 15 us, at -40 and 150 C | 20 us | 9.4, 12.6 | 10.7, 10.4 | 8.2, 15.4 us | extracted core | cycle |
 | First wake after power-on at -40 and 150 C | 20 us | 16.5, 24.5 (missed) | 10.2, 14.3 | 16.1, 23.7 us (missed) | extracted core | first_wake |
 | Wake after 1 ms of power-down at -40 and 150 C | 20 us | 10.7, 25.9 (missed) | 17.3, 24.6 (missed) | 11.2, 6.5 us | extracted core | sleep_wake |
-| Sample error at -40 and 150 C | 0.5 C | 0.12, 0.18 | 0.06, 0.09 | 0.17, 0.03 C | extracted core | cycle |
+| Sample error after sleeps under 15 us, at -40 and 150 C | 0.5 C | 0.12, 0.18 | 0.06, 0.09 | 0.17, 0.03 C | extracted core | cycle |
 | Active current, analog | 25 uA | 22.4 uA | | | extracted core | cycle |
 | Power-down current, analog, 150 C | 1 uA | 0.47 | 0.43 | 0.55 uA | extracted core | cycle |
 | Average current at 1 kHz, both supplies | 2 uA, stretch | 0.76 | 0.52 | 5.37 uA, missed | model | model |
 | Sampled noise at -40 and 150 C, estimate | 0.1 C rms | 0.088, 0.121 (missed) | 0.084, 0.109 (missed) | 0.093, 0.131 C (missed) | extracted core, .noise | noise |
 | Buffer phase margin | 45 deg | 97.2, 72.3 | 99.4, 78.1 | 92.4, 66.0 deg | schematic | buffer_loop |
 | Core loop phase margin | 45 deg | 55.6, 119.5 | 63.4, 98.9 | 49.1, 123.4 deg | extracted core | core_loop |
-| Start-up after a supply ramp | 20 us | 7.9, 11.5 | 5.2, 2.9 | 6.8, 10.3 us | extracted core | startup |
+| Start-up after a 100 us supply ramp, PD low | 20 us | 7.9, 11.5 | 5.2, 2.9 | 6.8, 10.3 us | extracted core | startup |
 | Wrong flag decisions | 0 | 0 | 0 | 0 | extracted core | cycle, hysteresis |
 | Controller setup and hold slack, 5 % derate | 0 ns | 9.0423 and 0.1217 ns at the kit's slow and fast Liberty corners | | | routed controller | controller_flow |
 | Controller routing violations | 0 | 0 | | | routed controller | controller_flow |
